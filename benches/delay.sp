@@ -1,0 +1,50 @@
+uvmon delay at 10 mV overdrive
+.include fixture.spice
+.include static_inputs.spice
+.include ../cells/uvmon.spice
+.save v(uv) v(vdd) v(rail)
+
+* FALLING TRIP AT CODE 16
+.control
+alter vcode4 dc = 1
+let trip_edge = 1
+let trip_lo = 0.90
+let trip_hi = 1.00
+let trip_offset = 0.06
+let trip_settle = 0.5u
+let trip_hold = 3u
+let trip_resolution = 0.2m
+let trip_limit = 14
+.endc
+.include trip_search.spice
+
+* STEPS TO 10 MV BELOW THE TRIP
+* The delay runs from the middle of the rail's 1 ns edge to uv at half the supply.
+.control
+if trip_ok gt 0
+  let delay_low = trip_v - 0.010
+  let delay_start = trip_v + 0.050
+  let delay_middle = (delay_start + delay_low)/2
+  alter vrail pwl = [ 0 $&delay_start 200n $&delay_start 201n $&delay_low 1.2u $&delay_low ]
+  tran 1n 1.2u
+  let delay_half = v(vdd)[0]/2
+  meas tran delay_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
+  let tpd_ns = delay_s*1e9
+  set delay_s_tpd = "$&tpd_ns"
+  destroy all
+
+  let delay_middle = (1.10 + delay_low)/2
+  alter vrail pwl = [ 0 1.10 200n 1.10 201n $&delay_low 1.2u $&delay_low ]
+  tran 1n 1.2u
+  let delay_half = v(vdd)[0]/2
+  meas tran delay_high_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
+  let tpd_high_ns = delay_high_s*1e9
+  set delay_s_high = "$&tpd_high_ns"
+  destroy all
+
+  echo "vth_fall_v = $&trip_v"
+  echo "tpd_ns = $delay_s_tpd"
+  echo "tpd_high_ns = $delay_s_high"
+end
+.endc
+.end

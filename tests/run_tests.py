@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Tests of the benches' own measurements on a behavioural stand-in with known trips, hysteresis and delay."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import run_deck  # noqa: E402
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MODELS = (f".lib {PDK}/libs.tech/combined/sky130.lib.spice tt\n"
+          f".include {PDK}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+STAND_IN = (ROOT / "tests/cases/ideal_uvmon.spice").read_text()
+TESTS = []
+
+
+def test(function):
+    TESTS.append(function)
+    return function
+
+
+def stand_in(**values):
+    """The stand-in with some of its parameters changed, e.g. ideal_hys=0.009."""
+    text = STAND_IN
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        assert count == 1, name
+    return text
+
+
+def folder():
+    place = Path(tempfile.mkdtemp(prefix="uvmon_test_"))
+    (place / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    return place
+
+
+def signoff_files(place, circuit, vdd=1.8, temp=27):
+    """The files that a signoff command bench would give, with the stand-in as the netlist."""
+    (place / "header.spice").write_text(f"{MODELS}.temp {temp}\n.param vdd={vdd}\n")
+    (place / "netlist.spice").write_text(circuit)
+    return {"SIGNOFF_HEADER": str(place / "header.spice"), "SIGNOFF_NETLIST": str(place / "netlist.spice"),
+            "SIGNOFF_DIR": str(place), "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
+            "SPICE_USERINIT_DIR": str(place)}
+
+
+def command_bench(arguments, circuit, vdd=1.8, temp=27):
+    """Runs a command bench on a copy of its decks whose top cell is the stand-in. Gives (exit code, output)."""
+    place = folder()
+    copy = place / "tree"
+    (copy / "benches").mkdir(parents=True)
+    for path in (ROOT / "benches").iterdir():
+        if path.is_file():
+            text = path.read_text().replace(".include $ROOT/cells/uvmon.spice", "* stand-in from the netlist")
+            (copy / "benches" / path.name).write_text(text)
+    (copy / "build").mkdir()
+    (copy / "build/uvmon_trim_cosim.vvp").symlink_to(ROOT / "build/uvmon_trim_cosim.vvp")
+    environment = os.environ | signoff_files(place, circuit, vdd, temp)
+    done = subprocess.run([sys.executable, *arguments], cwd=copy, env=environment, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def plain_deck(name, circuit):
+    """Runs a plain bench deck as signoff would, with the stand-in as the monitor. Gives the log."""
+    place = folder()
+    text = (ROOT / "benches" / name).read_text()
+    text = re.sub(r"(?m)^\.include (\w+\.spice)$", lambda match: f".include {ROOT / 'benches' / match[1]}", text)
+    text = text.replace(".include ../cells/uvmon.spice", f".include {place / 'stand_in.spice'}")
+    title, body = text.split("\n", 1)
+    (place / "stand_in.spice").write_text(circuit)
+    deck = f"{title}\n{MODELS}.temp 27\n.param vdd=1.8\n{body}"
+    os.environ["SPICE_USERINIT_DIR"] = str(place)
+    return run_deck.run(deck, Path(name).stem, place)
+
+
+def near(value, expected, tolerance):
+    assert abs(value - expected) <= tolerance, f"{value} is not within {tolerance} of {expected}"
+
+
+def fails(function, *arguments):
+    try:
+        function(*arguments)
+    except run_deck.BenchError:
+        return
+    raise AssertionError(f"{function.__name__} did not fail")
+
+
+# THRESHOLD AND TRIM
+
+@test
+def threshold_at_code_16():
+    code, output = command_bench(["benches/run_deck.py", "benches/threshold.sp", "vth_fall_v", "code"], stand_in())
+    assert code == 0, output
+    values = run_deck.figures(output, ["vth_fall_v", "code"])
+    assert values["code"] == 16
+    near(values["vth_fall_v"], 0.994 - 16*0.0026, 0.25e-3)
+
+
+@test
+def threshold_at_code_7_hot_and_low():
+    # Trips of 0.9518 V (code 7) and 0.9492 V (code 8): the search must keep the higher one.
+    circuit = stand_in(ideal_fall0=0.970)
+    code, output = command_bench(["benches/run_deck.py", "benches/threshold.sp", "vth_fall_v", "code"], circuit, 1.62, 125)
+    assert code == 0, output
+    values = run_deck.figures(output, ["vth_fall_v", "code"])
+    assert values["code"] == 7
+    near(values["vth_fall_v"], 0.970 - 7*0.0026, 0.25e-3)
+
+
+@test
+def threshold_fails_on_a_stuck_flag():
+    circuit = stand_in(ideal_fall0=-1)
+    code, output = command_bench(["benches/run_deck.py", "benches/threshold.sp", "vth_fall_v"], circuit)
+    assert code != 0, output
+    assert "trip search" in output, output
+
+
+# HYSTERESIS
+
+@test
+def hysteresis_of_15_mv():
+    values = run_deck.figures(plain_deck("hysteresis.sp", stand_in()), ["vth_fall_v", "vth_rise_v", "vhys_mv"])
+    near(values["vth_fall_v"], 0.9524, 0.25e-3)
+    near(values["vth_rise_v"], 0.9674, 0.25e-3)
+    near(values["vhys_mv"], 15.0, 0.3)
+
+
+@test
+def hysteresis_of_9_mv_at_another_trip():
+    values = run_deck.figures(plain_deck("hysteresis.sp", stand_in(ideal_hys=0.009, ideal_fall0=1.010)),
+                              ["vth_fall_v", "vth_rise_v", "vhys_mv"])
+    near(values["vth_fall_v"], 1.010 - 0.0416, 0.25e-3)
+    near(values["vhys_mv"], 9.0, 0.3)
+
+
+@test
+def hysteresis_fails_on_a_stuck_flag():
+    fails(plain_deck, "hysteresis.sp", stand_in(ideal_fall0=-1))
+
+
+# DELAY
+
+@test
+def delay_of_a_20_ns_pole():
+    # The rail crosses the trip 0.33 ns after the middle of its edge (0.44 ns from 1.10 V).
+    values = run_deck.figures(plain_deck("delay.sp", stand_in()), ["tpd_ns", "tpd_high_ns"])
+    near(values["tpd_ns"], 20*math.log(2) + 0.33, 0.4)
+    near(values["tpd_high_ns"], 20*math.log(2) + 0.44, 0.4)
+
+
+@test
+def delay_of_a_40_ns_pole():
+    values = run_deck.figures(plain_deck("delay.sp", stand_in(ideal_tau="40n")), ["tpd_ns"])
+    near(values["tpd_ns"], 40*math.log(2) + 0.33, 0.5)
+
+
+# SUPPLY
+
+@test
+def supply_of_60_ua():
+    # 1.8 V on 36 kOhm and the 10 uA of the bias pin.
+    values = run_deck.figures(plain_deck("supply.sp", stand_in()), ["idd_ua"])
+    near(values["idd_ua"], 60.0, 0.5)
+
+
+@test
+def supply_of_30_ua():
+    values = run_deck.figures(plain_deck("supply.sp", stand_in(ideal_load="90k")), ["idd_ua"])
+    near(values["idd_ua"], 30.0, 0.5)
+
+
+# WHOLE CIRCUIT WITH THE FSM
+
+@test
+def monitor_trims_and_flags():
+    code, output = command_bench(["benches/monitor.py"], stand_in())
+    assert code == 0, output
+    values = run_deck.figures(output, ["errors", "code", "vth_fall_v"])
+    assert values["errors"] == 0 and values["code"] == 16, output
+    near(values["vth_fall_v"], 0.9524, 0.25e-3)
+
+
+@test
+def monitor_counts_a_flag_that_never_releases():
+    # Hysteresis of 80 mV: the flag stays up after the recovery to 40 mV above the falling trip.
+    code, output = command_bench(["benches/monitor.py"], stand_in(ideal_hys=0.080))
+    assert code == 0, output
+    values = run_deck.figures(output, ["errors", "uv_recovered"])
+    assert values["uv_recovered"] == 1 and values["errors"] >= 1, output
+
+
+@test
+def monitor_fails_on_a_stuck_flag():
+    code, output = command_bench(["benches/monitor.py"], stand_in(ideal_fall0=-1))
+    assert code != 0, output
+
+
+# RUNNER
+
+@test
+def runner_needs_signoff_files():
+    saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    try:
+        fails(run_deck.environment)
+    finally:
+        os.environ.update({name: value for name, value in saved.items() if value is not None})
+
+
+@test
+def runner_refuses_missing_and_garbled_figures():
+    fails(run_deck.figures, "vhys_mv = 12.5\n", ["vhys_mv", "tpd_ns"])
+    fails(run_deck.figures, "vhys_mv = abc\n", ["vhys_mv"])
+    fails(run_deck.figures, "vhys_mv = nan\n", ["vhys_mv"])
+    assert run_deck.figures("vhys_mv = 12.5\nvhys_mv = 13.5\n", ["vhys_mv"]) == {"vhys_mv": 13.5}
+
+
+@test
+def runner_refuses_an_unfilled_token():
+    place = folder()
+    (place / "deck.sp").write_text("title\nalter vrail pwl = [ @RAIL_PWL@ ]\n")
+    fails(run_deck.render, place / "deck.sp", {})
+    assert "[ 0 1 ]" in run_deck.render(place / "deck.sp", {"RAIL_PWL": "0 1"})
+
+
+@test
+def runner_refuses_an_ngspice_error():
+    place = folder()
+    fails(run_deck.run, "title\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n", "bad", place)
+
+
+def main():
+    selected = [function for function in TESTS if not sys.argv[1:] or function.__name__ in sys.argv[1:]]
+
+    def attempt(function):
+        try:
+            function()
+            return function.__name__, ""
+        except Exception:
+            return function.__name__, traceback.format_exc(limit=3)
+
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("TEST_JOBS", "4"))) as pool:
+        results = list(pool.map(attempt, selected))
+    for name, problem in results:
+        print(f"{'FAIL' if problem else 'ok  '} {name}")
+        if problem:
+            print(problem)
+    failed = sum(bool(problem) for _, problem in results)
+    print(f"{len(results) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
