@@ -46,6 +46,7 @@ def drop_and_recover(trip, folder):
         f"meas tran uv_recovered find v(uv) at={STOP - 0.1e-6:.4g}"])
     report = "\n".join(f'let {name}_flag = {name} gt half\necho "{name} = $&{name}_flag"'
                        for name in ("uv_rail_good", "uv_rail_low", "uv_recovered"))
+    report += "\nwrdata monitor_wave.txt v(rail) v(uv) v(preset) v(en) code"
     log = run(fsm_deck(pwl, STOP, checks, report), "monitor_drop", folder)
     return figures(log, ["fsm_code", "fsm_done", "fsm_range_error", "uv_disabled",
                          "uv_rail_good", "uv_rail_low", "uv_recovered"])

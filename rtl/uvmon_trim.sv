@@ -27,6 +27,9 @@ module uvmon_trim #(
     logic                  last_check;
     logic [1:0]            uv_sync;
     logic                  start_seen;
+    logic [4:0]            kept;   // code after this decision
+
+    assign kept = uv_sync[1] ? (code | trial) : code;
 
     // SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n) begin
@@ -94,8 +97,6 @@ module uvmon_trim #(
                         done        <= 1'b1;
                         range_error <= !uv_sync[1];
                     end else begin
-                        logic [4:0] kept;
-                        kept = uv_sync[1] ? (code | trial) : code;
                         code <= kept;
                         if (trial == 5'b00001) begin
                             if (kept == '0) begin

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it: headroom, range, stability and
+start-up at the worst corner with real loads, the logic's sequences, and the CPU time of the longest run.
+Each row below is a fault that was shown with numbers, what was done about it, and the bench or row that
+covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A short PMOS pair (gm/Id 14 to 22 /V) on plain diode loads that fit 0.68 V (18 to 28 /V) gives a
+       preamp gain of only 0.8 to 1.3, so at ss_hot the decision stage sees about 7 mV for 10 mV at the
+       rail and the chain needs about 50 ns.
+     - high
+     - A mirrored bleed sink beside each diode load takes about half of the side current, fed from a
+       5 uA nbias branch. Spare current goes to the decision stage first.
+     - bench ``preamp`` (``a1`` at every corner), row ``delay``
+   * - R2
+     - With whole units the divider ratio falls on a unit boundary, so code 0 already trips below
+       0.950 V (every part ends in a range error) or code 16 sits 40 mV high.
+     - high
+     - Code 16 is centred on a falling trip of 0.950 V at zero offset, and fractions of a unit are
+       built from units in parallel.
+     - bench ``divider`` (falling trip at codes 0, 16 and 31)
+   * - R3
+     - Six decision cycles, two of them in the synchroniser, resolve only about 0.8 mV, so a best code
+       whose trip lies 0.5 mV above 0.950 V reads 0 and the search ends one code low.
+     - high
+     - The decision wait is a parameter that counts the synchroniser, 18 cycles at 10 MHz, for about
+       0.25 mV.
+     - row ``trim`` (monitor), rows ``trim_model`` and ``fsm_bench`` (pending)
+   * - R4
+     - In weak inversion the hysteresis scales with absolute temperature, so 15 mV at 27 C is above
+       21 mV at 125 C.
+     - high
+     - The hysteresis is designed for 13.5 mV at 27 C, and the threshold budget carries its drift.
+     - row ``hysteresis`` at every corner
+   * - R5
+     - Without a wake-up wait the first trial samples the stale ``uv`` of 1 that the disable left, keeps
+       bit 4 and ends 7.5 mV low.
+     - medium
+     - The FSM waits 32 cycles after ``start`` before the first trial.
+     - bench ``monitor`` (``en`` and ``start`` on one edge), row ``function_tt``
+   * - R6
+     - Above a rail of about 1.03 V the weaker preamp side starves, and a drop from a high rail must
+       first recover its output.
+     - medium
+     - The collapse is bounded in the preamp.
+     - row ``delay_high_rail`` (step from 1.10 V)
+   * - R7
+     - Loads of L = 2 um carry about 300 fF each, for a preamp output pole of 3 to 7 ns at ss_hot.
+     - medium
+     - Loads of L about 1 um.
+     - bench ``preamp`` (output step delay)
+   * - R8
+     - The tap's time constant is 4 to 5 ns at ss_hot once the fine string's poly capacitance, the five
+       body-affected switches and the preamp gate are counted.
+     - medium
+     - Time constant of at most 3 ns, by the divider's sizing.
+     - bench ``divider`` (tap settling at code 16)
+   * - R9
+     - The pairs' matching gives about 5 mV sigma at the rail, so the trim range holds only with code 16
+       centred.
+     - medium
+     - 5 mV sigma budgeted, code 16 centred (R2).
+     - row ``mismatch`` (20 samples)
+   * - R10
+     - A hysteresis of 13.5 mV made by a cross-coupled to diode ratio of about 1.13 moves about 3 mV
+       sigma with 2 mV of threshold mismatch, so several percent of parts miss 9 to 21 mV, while the
+       hysteresis row runs without mismatch and the mismatch row reads only the threshold.
+     - high
+     - The hysteresis is made by a small mirrored current that the decision's state switches, and a row
+       holds the hysteresis of every mismatch sample.
+     - row ``hysteresis_mismatch`` (20 samples)
+   * - R11
+     - A trip read on a ramp lags by the delay at small overdrive, so a triangle adds the lag to both
+       edges (a true 5 mV reads about 11 mV) and the delay step lands 13 mV below the true trip.
+     - high
+     - Every trip is found by bisection with the rail held at each level for 3 us, each trial starting
+       from the state that its edge leaves, to 0.2 mV.
+     - benches ``threshold``, ``delay``, ``hysteresis``, ``monitor``; tests of the trip search
