@@ -26,7 +26,7 @@ if trip_ok gt 0
   let delay_start = trip_v + 0.050
   let delay_middle = (delay_start + delay_low)/2
   alter vrail pwl = [ 0 $&delay_start 200n $&delay_start 201n $&delay_low 1.2u $&delay_low ]
-  tran 1n 1.2u
+  tran 0.1n 1.2u 0 0.25n
   let delay_half = v(vdd)[0]/2
   meas tran delay_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
   let tpd_ns = delay_s*1e9
@@ -35,7 +35,7 @@ if trip_ok gt 0
 
   let delay_middle = (1.10 + delay_low)/2
   alter vrail pwl = [ 0 1.10 200n 1.10 201n $&delay_low 1.2u $&delay_low ]
-  tran 1n 1.2u
+  tran 0.1n 1.2u 0 0.25n
   let delay_half = v(vdd)[0]/2
   meas tran delay_high_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
   let tpd_high_ns = delay_high_s*1e9

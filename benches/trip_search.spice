@@ -1,7 +1,9 @@
 * TRIP SEARCH
-* Finds one trip of the monitor at the rail pin by bisection. Each level is reached by a
-* 1 ns step from trip_offset beyond the far bound of the search, so that every trial starts
-* in the state that the edge leaves, and is held for trip_hold before uv is read.
+* Finds one trip of the monitor at the rail pin by bisection. Each level is reached from
+* trip_offset beyond the far bound of the search, so that every trial starts in the state that
+* the edge leaves, and is held for trip_hold before uv is read.
+* The level is reached by a 1 us ramp, not a step, because the divider's compensation overshoots
+* a step of 100 mV by a few mV at the tap and would flip the decision early.
 * Set before: trip_edge (1 falling, 0 rising), trip_lo, trip_hi, trip_offset, trip_settle,
 * trip_hold, trip_resolution, trip_limit (the largest number of trials).
 * Gives: trip_v and trip_trials, or an Error line and trip_ok = 0.
@@ -29,8 +31,8 @@ while trip_finished lt 1
     let trip_start = trip_bottom
   end
   let trip_t1 = trip_settle
-  let trip_t2 = trip_settle + 1e-9
-  let trip_t3 = trip_settle + trip_hold
+  let trip_t2 = trip_settle + 1e-6
+  let trip_t3 = trip_t2 + trip_hold
   let trip_t0 = trip_settle*0.98
   alter vrail pwl = [ 0 $&trip_start $&trip_t1 $&trip_start $&trip_t2 $&trip_level $&trip_t3 $&trip_level ]
   tran 20n $&trip_t3

@@ -33,7 +33,7 @@ SWITCH_REASONS = [
 COMPENSATION = [
     ("low", "rail", "fine8", 9.0, "lower half of the fine string"),
     ("high", "rail", "fine24", 9.0, "upper half of the fine string"),
-    ("tap", "rail", "tap", 7.6, "1.68 x the 73 fF on the tap"),
+    ("tap", "rail", "tap", 6.6, "1.68 x the 53 fF on the tap"),
 ]
 
 # WIRE ESTIMATES IN FF
