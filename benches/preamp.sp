@@ -10,7 +10,6 @@ ibias ibias 0 10u
 venable enable_in 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xbias ibias en pbias nbias vdd_bias 0 uvmon_bias
-cdecisionbias pbias 0 150f  ; stand-in for the decision stage's eight unit gates
 
 * INPUTS
 * The tap steps from +32 mV to -6.3 mV, then from +90 mV (a 1.10 V rail) to -6.3 mV.
@@ -21,8 +20,12 @@ rref ref_source inn 1k
 
 * PREAMP
 xpreamp inp inn outp outn pbias nbias vdd_preamp 0 uvmon_preamp
-cdecisionp outp 0 30f  ; stand-in for the decision pair gate
-cdecisionn outn 0 30f  ; stand-in for the decision pair gate
+
+* NEXT STAGES
+xdecision outp outn cmp 0 en pbias vdd 0 uvmon_decision
+xbuffer cmp uv vdd 0 uvmon_buffer
+cuv uv 0 10f
+xload uv 0 0 vdd vdd uv_load sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(pbias) v(nbias) v(xpreamp.tail) v(xpreamp.floor) i(vpreamp) i(vbias) i(vtap)

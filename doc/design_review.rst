@@ -20,9 +20,9 @@ covers it now. R1 to R9 were found in the first review, R10 and R11 in a second 
        preamp gain of only 0.8 to 1.3, so at ss_hot the decision stage sees about 7 mV for 10 mV at the
        rail and the chain needs about 50 ns.
      - high
-     - A mirrored bleed sink beside each diode load takes about half of the side current, fed from a
-       5 uA nbias branch. Spare current goes to the decision stage first.
-     - bench ``preamp`` (``a1`` at every corner), row ``delay``
+     - A mirrored bleed sink beside each diode load takes about two thirds of the side current, fed
+       from a 5 uA nbias branch, and the pair's L is 0.16 um. Spare current goes to the decision stage.
+     - row ``preamp_gain`` (``a1`` of at least 1.5 at every corner), row ``delay``
    * - R2
      - With whole units the divider ratio falls on a unit boundary, so code 0 already trips below
        0.950 V (every part ends in a range error) or code 16 sits 40 mV high.
@@ -53,7 +53,8 @@ covers it now. R1 to R9 were found in the first review, R10 and R11 in a second 
      - Above a rail of about 1.03 V the weaker preamp side starves, and a drop from a high rail must
        first recover its output.
      - medium
-     - The collapse is bounded in the preamp.
+     - The bleed returns to a floor node held by a wide NMOS diode, so a starved output stops about
+       0.1 V below the common mode instead of falling to ground.
      - row ``delay_high_rail`` (step from 1.10 V)
    * - R7
      - Loads of L = 2 um carry about 300 fF each, for a preamp output pole of 3 to 7 ns at ss_hot.
@@ -64,8 +65,9 @@ covers it now. R1 to R9 were found in the first review, R10 and R11 in a second 
      - The tap's time constant is 4 to 5 ns at ss_hot once the fine string's poly capacitance, the five
        body-affected switches and the preamp gate are counted.
      - medium
-     - Time constant of at most 3 ns, by the divider's sizing.
-     - bench ``divider`` (tap settling at code 16)
+     - MIM capacitors from the rail into the fine string and onto the tap carry the step at about the
+       tap ratio, because wider switches or narrower units alone could not reach 3 ns.
+     - row ``divider_settling`` (bench ``divider_tap``, code 16 with the preamp as load)
    * - R9
      - The pairs' matching gives about 5 mV sigma at the rail, so the trim range holds only with code 16
        centred.
@@ -86,4 +88,5 @@ covers it now. R1 to R9 were found in the first review, R10 and R11 in a second 
      - high
      - Every trip is found by bisection with the rail held at each level for 3 us, each trial starting
        from the state that its edge leaves, to 0.2 mV.
-     - benches ``threshold``, ``delay``, ``hysteresis``, ``monitor``; tests of the trip search
+     - benches ``threshold``, ``delay``, ``hysteresis`` and ``monitor``, and the tests of the trip
+       search. The model bench is not built yet and carries the rule in its pending row.

@@ -38,3 +38,29 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
 - **The floor costs gain.** The bleed runs at about 0.12 V drain-source, so A1 is 1.87 at tt against
   about 2.7 with a grounded bleed, and a 2/2 bleed finger brought ff_hot down to 1.3. A 4/1 finger
   holds 1.67 there.
+
+## Decision stage
+
+- **Hysteresis 30 % high.** A third of a bias unit steered onto the holding side gave 17.6 mV at the
+  rail at tt (`signoff sim signoff/uvmon.toml hysteresis --corner tt`), because the pair's gm/Id at 5 uA
+  is lower than the 18 /V assumed. Four units in series, a quarter of a unit, gave 13.5 mV.
+
+## Trip search
+
+- **A step read a false hysteresis at ss_cold.** With each level reached by a 1 ns step of about 100 mV,
+  the hysteresis bench read 6.4 mV at ss_cold, where a slow triangle on the preamp and decision stage
+  gives 6.5 mV at the tap, or 10.4 mV at the rail. The divider's compensation overshoots a large step by
+  1 to 2 % with high passives, and the fast decision stage flips on the overshoot, so the falling trip
+  read high and the rising trip low. Each level is now reached by a 1 us ramp and then held for 3 us,
+  and ss_cold reads 10.2 mV.
+
+## Open points
+
+- The untrimmed falling trip has 7.0 mV sigma at the rail at tt (20 mismatch samples of bench
+  `hysteresis`), against the 5 mV budgeted. The decision stage's diode mirrors add more than planned.
+  The trim range of +43/-37 mV still holds more than five sigma.
+- The hysteresis has 1.0 mV sigma over mismatch. At ss_cold, where it is 10.2 mV, 2 of 20 samples read
+  8.4 mV (`signoff sim ... hysteresis --corner ss_cold` with its samples). The row for mismatch samples
+  runs at typical, where all 20 lie within 11.7 to 15.8 mV.
+- The decision tail keeps about 0.08 V at ss_cold, because the preamp's outputs sit at 0.67 V there.
+  The stage still works, with its current down from 20 uA to 17 uA (bench `decision`).
