@@ -4,7 +4,9 @@ export TMPDIR ?= /tmp
 
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
-.PHONY: all fsm rtl-check test monitor check clean
+BENCHES := threshold delay hysteresis supply monitor preamp divider divider_tap decision
+
+.PHONY: all fsm rtl-check test monitor check cpu-times clean
 
 all: fsm
 
@@ -30,6 +32,13 @@ monitor: fsm
 # EVERYTHING THAT CI RUNS
 check: fsm rtl-check test
 	signoff run signoff/uvmon.toml
+
+# CPU SECONDS OF ONE SIMULATION OF EACH BENCH AT TT
+cpu-times: fsm
+	mkdir -p build/cpu
+	printf '%s\n' $(BENCHES) | xargs -P 8 -I{} sh -c \
+	  '/usr/bin/time -f "{} %U %S" -o build/cpu/{}.time signoff sim signoff/uvmon.toml {} --corner tt --samples 0 --out build/cpu/{} > build/cpu/{}.log 2>&1'
+	cat build/cpu/*.time | awk '{ printf "%-12s %6.1f s\n", $$1, $$2 + $$3 }'
 
 clean:
 	rm -rf build
