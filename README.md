@@ -41,6 +41,12 @@ Schematic figures at the typical corner (tt, 1.8 V, 27 C), each from
 | hysteresis_mismatch (20 samples) | 9 to 21 mV | 11.7 to 15.8 mV | hysteresis | met, schematic |
 | preamp_gain | at least 1.5 | 1.87 | preamp | met, schematic |
 | divider_settling (tap at code 16) | at most 3 ns | 0.49 ns | divider_tap | met, schematic |
+| divider_step | 2.25 to 2.75 mV | 2.59 mV | divider | met, schematic |
+| divider_range_high (trip at code 0) | at least 0.985 V | 0.9931 V | divider | met, schematic |
+| divider_range_low (trip at code 31) | at most 0.915 V | 0.9128 V | divider | met, schematic |
+| disable (`uv` with `en` low) | at least 1.5 V | 1.80 V | decision | met, schematic |
+| preset (`uv` with preset high, rail low) | at most 0.1 V | 0.000 V | decision | met, schematic |
+| preset_release (`uv` after preset, rail low) | at least 1.5 V | 1.80 V | decision | met, schematic |
 
 The other corners were each run once by `signoff sim` on the same tree, and `signoff run` repeats them
 all in CI.
@@ -89,17 +95,19 @@ make check      # FSM build, synthesis check, tests of the measurements, signoff
 
 | Bench | CPU seconds at tt | Simulations |
 |---|---|---|
-| threshold | 29.4 | four, one at each end of supply and temperature |
-| monitor | 27.3 | three |
-| delay | 15.3 | one |
-| preamp | 14.2 | one |
-| divider | 12.8 | one |
-| hysteresis | 10.0 | one |
-| divider_tap | 7.5 | one |
-| decision | 3.6 | one |
-| supply | 2.8 | one |
+| threshold | 34.6 | four, one at each end of supply and temperature |
+| monitor | 31.7 | three |
+| delay | 17.3 | one |
+| preamp | 15.5 | one |
+| divider | 14.9 | one |
+| hysteresis | 11.6 | one |
+| divider_tap | 8.0 | one |
+| decision | 4.0 | one |
+| supply | 2.1 | one |
 
-These seconds are from `make cpu-times` on this tree, which runs the nine benches eight at a time on 8 cores.
+These seconds were printed by `make cpu-times` in the CI run (`bash .ci/run` on a clean clone) of commit
+b1ea68a, which runs the nine benches eight at a time on 8 cores. In that run `signoff run` took 97 s for
+its spec check, and the whole CI run less than 5 minutes.
 
 ## Layout of the tree
 
