@@ -19,6 +19,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = (f".lib {PDK}/libs.tech/combined/sky130.lib.spice tt\n"
           f".include {PDK}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
 STAND_IN = (ROOT / "tests/cases/ideal_uvmon.spice").read_text()
+BLOCKS = (ROOT / "tests/cases/ideal_blocks.spice").read_text()
 TESTS = []
 
 
@@ -27,9 +28,8 @@ def test(function):
     return function
 
 
-def stand_in(**values):
-    """The stand-in with some of its parameters changed, e.g. ideal_hys=0.009."""
-    text = STAND_IN
+def stand_in(text=STAND_IN, **values):
+    """A stand-in with some of its parameters changed, e.g. ideal_hys=0.009."""
     for name, value in values.items():
         text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
         assert count == 1, name
@@ -68,14 +68,15 @@ def command_bench(arguments, circuit, vdd=1.8, temp=27):
 
 
 def plain_deck(name, circuit):
-    """Runs a plain bench deck as signoff would, with the stand-in as the monitor. Gives the log."""
+    """Runs a plain bench deck as signoff would, with the stand-in as the monitor or its blocks. Gives the log."""
     place = folder()
     text = (ROOT / "benches" / name).read_text()
     text = re.sub(r"(?m)^\.include (\w+\.spice)$", lambda match: f".include {ROOT / 'benches' / match[1]}", text)
+    cells = "" if ".include ../cells/uvmon.spice" in text else f".include {place / 'stand_in.spice'}\n"
     text = text.replace(".include ../cells/uvmon.spice", f".include {place / 'stand_in.spice'}")
     title, body = text.split("\n", 1)
     (place / "stand_in.spice").write_text(circuit)
-    deck = f"{title}\n{MODELS}.temp 27\n.param vdd=1.8\n{body}"
+    deck = f"{title}\n{MODELS}.temp 27\n.param vdd=1.8\n{cells}{body}"
     os.environ["SPICE_USERINIT_DIR"] = str(place)
     return run_deck.run(deck, Path(name).stem, place)
 
@@ -174,6 +175,91 @@ def supply_of_60_ua():
 def supply_of_30_ua():
     values = run_deck.figures(plain_deck("supply.sp", stand_in(ideal_load="90k")), ["idd_ua"])
     near(values["idd_ua"], 30.0, 0.5)
+
+
+# DIVIDER
+
+@test
+def divider_trips_at_codes_0_16_31():
+    values = run_deck.figures(plain_deck("divider.sp", stand_in()),
+                              ["vth_code0_v", "vth_code16_v", "vth_code31_v", "step_mv"])
+    near(values["vth_code0_v"], 0.994, 0.25e-3)
+    near(values["vth_code16_v"], 0.994 - 16*0.0026, 0.25e-3)
+    near(values["vth_code31_v"], 0.994 - 31*0.0026, 0.25e-3)
+    near(values["step_mv"], 2.6, 0.02)
+
+
+@test
+def divider_tap_of_2_ns():
+    values = run_deck.figures(plain_deck("divider_tap.sp", BLOCKS),
+                              ["tau_tap_ns", "tau_c0_ns", "ratio_c16", "step_mv", "mux_error_mv"])
+    near(values["tau_tap_ns"], 2.0, 0.15)
+    near(values["tau_c0_ns"], 2.0, 0.15)
+    near(values["ratio_c16"], 0.6 + 16*0.0017, 1e-4)
+    near(values["step_mv"], 1000*(0.6/0.6 - 0.6/(0.6 + 31*0.0017))/31, 0.02)
+    near(values["mux_error_mv"], 0, 0.01)
+
+
+@test
+def divider_tap_of_0_7_ns():
+    values = run_deck.figures(plain_deck("divider_tap.sp", stand_in(BLOCKS, ideal_tap_tau="0.7n")), ["tau_tap_ns"])
+    near(values["tau_tap_ns"], 0.7, 0.1)
+
+
+@test
+def divider_tap_fails_on_a_dead_tap():
+    fails(lambda: run_deck.figures(plain_deck("divider_tap.sp", stand_in(BLOCKS, ideal_ratio0=0, ideal_ratio_step=0)),
+                                   ["tau_tap_ns"]))
+
+
+# PREAMP
+
+@test
+def preamp_gain_of_2_and_pole_of_1_5_ns():
+    values = run_deck.figures(plain_deck("preamp.sp", BLOCKS), ["a1", "tpole_ns", "cin_ff"])
+    near(values["a1"], 2.0, 0.02)
+    near(values["tpole_ns"], 1.5, 0.1)
+    near(values["cin_ff"], 40, 2)
+
+
+@test
+def preamp_gain_of_1_2_and_pole_of_3_ns():
+    values = run_deck.figures(plain_deck("preamp.sp", stand_in(BLOCKS, ideal_gain=1.2, ideal_pole="3n")),
+                              ["a1", "tpole_ns"])
+    near(values["a1"], 1.2, 0.02)
+    near(values["tpole_ns"], 3.0, 0.15)
+
+
+@test
+def preamp_fails_with_no_gain():
+    fails(plain_deck, "preamp.sp", stand_in(BLOCKS, ideal_gain=0))
+
+
+# DECISION STAGE
+
+@test
+def decision_hysteresis_and_modes():
+    # 16 mV at the decision input is 8 mV at the tap behind a gain of 2.
+    values = run_deck.figures(plain_deck("decision.sp", BLOCKS),
+                              ["uv_disabled_v", "uv_preset_v", "uv_released_v", "hys_tap_mv", "hys_input_mv"])
+    near(values["uv_disabled_v"], 1.8, 0.01)
+    near(values["uv_preset_v"], 0, 0.01)
+    near(values["uv_released_v"], 1.8, 0.01)
+    near(values["hys_tap_mv"], 8.0, 0.2)
+    near(values["hys_input_mv"], 16.0, 0.3)
+
+
+@test
+def decision_hysteresis_behind_a_gain_of_1_5():
+    values = run_deck.figures(plain_deck("decision.sp", stand_in(BLOCKS, ideal_gain=1.5, ideal_hys_input=0.009)),
+                              ["hys_tap_mv", "hys_input_mv"])
+    near(values["hys_tap_mv"], 6.0, 0.2)
+    near(values["hys_input_mv"], 9.0, 0.3)
+
+
+@test
+def decision_fails_on_a_stuck_flag():
+    fails(plain_deck, "decision.sp", stand_in(BLOCKS, ideal_hys_input=1))
 
 
 # WHOLE CIRCUIT WITH THE FSM

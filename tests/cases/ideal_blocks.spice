@@ -1,0 +1,52 @@
+* Behavioural stand-ins of the five blocks with known ratio, tap time constant, gain, pole and hysteresis,
+* for the tests of the block benches' measurements.
+* Divider: tap = rail*(ideal_ratio0 + ideal_ratio_step*code) behind a pole of ideal_tap_tau.
+* Preamp: outp - outn = ideal_gain*(inp - inn) behind a pole of ideal_pole, 40 fF on inp.
+* Decision: out = 1 below -ideal_hys_input/2 at its input, 0 above +ideal_hys_input/2.
+
+.subckt uvmon_divider rail tap trim0 trim1 trim2 trim3 trim4 vdd vss
+.param ideal_ratio0=0.6 ideal_ratio_step=0.0017 ideal_tap_tau=2n
+rload rail vss 47.5k
+bcode code vss v = (v(trim0) > 0.9 ? 1 : 0) + (v(trim1) > 0.9 ? 2 : 0) + (v(trim2) > 0.9 ? 4 : 0) + (v(trim3) > 0.9 ? 8 : 0) + (v(trim4) > 0.9 ? 16 : 0)
+bdrive drive vss v = v(rail)*(ideal_ratio0 + ideal_ratio_step*v(code))
+rtap drive tap 1k
+ctap tap vss {ideal_tap_tau/1k - 40f}
+rfine0 tap fine0 1
+rfine16 tap fine16 1
+rfine31 tap fine31 1
+.ends
+
+.subckt uvmon_bias ibias en pbias nbias vdd vss
+.param ideal_wake=50n
+rbias vdd ibias 10k
+bdrive drive vss v = v(en) > 0.9 ? 1 : 0
+rready drive ready 1k
+cready ready vss {ideal_wake/1k}
+bpbias pbias vss v = v(vdd) - 0.8*v(ready)
+bnbias nbias vss v = 1.2*v(ready)
+.ends
+
+.subckt uvmon_preamp inp inn outp outn pbias nbias vdd vss
+.param ideal_gain=2 ideal_pole=1.5n
+cinput inp vss 40f
+bdiff diff vss v = ideal_gain*(v(inp) - v(inn))
+rpole diff pole 1k
+cpole pole vss {ideal_pole/1k}
+boutp outp vss v = 0.5*v(nbias) + v(pole)/2
+boutn outn vss v = 0.5*v(nbias) - v(pole)/2
+btail tail vss v = v(vdd) - 0.55
+bfloor floor vss v = 0.5*v(nbias) - 0.1
+.ends
+
+.subckt uvmon_decision inp inn out preset en pbias vdd vss
+.param ideal_hys_input=0.016 ideal_delay=5n
+bthreshold threshold vss v = v(state) > 0.5 ? ideal_hys_input/2 : -ideal_hys_input/2
+btarget target vss v = v(en) < 0.9 ? 1 : (v(preset) > 0.9 ? 0 : (v(inp) - v(inn) < v(threshold) ? 1 : 0))
+rstate target state 1k
+cstate state vss {ideal_delay/1k}
+bout out vss v = v(vdd)*v(state)
+.ends
+
+.subckt uvmon_buffer in out vdd vss
+bout out vss v = v(in)
+.ends
