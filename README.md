@@ -48,8 +48,8 @@ Schematic figures at the typical corner (tt, 1.8 V, 27 C), each from
 | preset (`uv` with preset high, rail low) | at most 0.1 V | 0.000 V | decision | met, schematic |
 | preset_release (`uv` after preset, rail low) | at least 1.5 V | 1.80 V | decision | met, schematic |
 
-The other corners were each run once by `signoff sim` on the same tree, and `signoff run` repeats them
-all in CI.
+Schematic figures at the other corners, each from one `signoff sim signoff/uvmon.toml BENCH --corner
+CORNER` on the schematics of this tree. `signoff run` repeats them all in CI.
 
 | Figure | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|

@@ -19,6 +19,10 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
   fixed both.
 - **Ringing in the divider bench.** The trapezoidal rule rang by 300 uV on the stiff rail node and
   spoilt the mux error figure. The bench uses Gear integration.
+- **Tap overshoot with the real load.** The tap capacitor had been sized as 1.68 times a 73 fF stand-in
+  load. On the real preamp and mux junctions, about 53 fF, the tap overshot a 10 mV step by 4 % at code
+  16 and 8 % at code 0 at ss_hot, and code 0 took 6.1 ns to settle within 5 % (bench `divider_tap`).
+  The capacitor was resized to 1.68 times 53 fF (6.6 um square), which leaves 1.1 % and 1.4 %.
 - **Recovery after a code change.** The compensation capacitors recharge through the string with about
   20 ns, so the bench holds each code for 150 ns. The trim search's 200 ns of preset covers this.
 
