@@ -7,8 +7,9 @@ vbias vdd_bias 0 {vdd}
 
 * BIAS
 ibias ibias 0 10u
-venable enable_in 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
-xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+venable enable_source 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+renable enable_source enable_gate 1k
+xenable enable_gate 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xbias ibias en pbias nbias vdd_bias 0 uvmon_bias
 
 * INPUTS
