@@ -5,10 +5,14 @@ export TMPDIR ?= /tmp
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
 BENCHES := threshold delay hysteresis supply monitor preamp divider divider_tap decision
+DRAWN := uvmon_buffer
 
-.PHONY: all fsm rtl-check test monitor check cpu-times clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-all: fsm
+.PHONY: all fsm rtl-check layout layout-images test monitor check cpu-times clean
+
+all: fsm layout
 
 # LOGIC
 build/uvmon_trim_cosim.vvp: $(FSM_SOURCES)
@@ -21,6 +25,22 @@ rtl-check:
 	mkdir -p build
 	yosys -q -p "read_slang rtl/uvmon_trim.sv; synth -top uvmon_trim; check -assert" -l build/uvmon_trim.synth.log
 
+# LAYOUT
+# Each drawn block has one Magic script, which writes its .mag and GDS under build/layout.
+# Magic exits with 0 after an error in a script, so the views are removed first and must exist after.
+build/layout/%.mag build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s build/layout/$*.mag && test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+doc/%_layout.png: build/layout/%.gds doc/plot_layout.py
+	$(LAYOUT_PYTHON) doc/plot_layout.py $< $@
+
+layout-images: $(DRAWN:%=doc/%_layout.png)
+
 # TESTS OF THE BENCHES' MEASUREMENTS
 test: fsm
 	$(PYTHON) tests/run_tests.py
@@ -30,8 +50,10 @@ monitor: fsm
 	signoff sim signoff/uvmon.toml monitor --corner tt
 
 # EVERYTHING THAT CI RUNS
-check: fsm rtl-check test
+# The drawn blocks are signed off on one core, because their KLayout DRC must run on one thread.
+check: fsm rtl-check test layout
 	signoff run signoff/uvmon.toml
+	for block in $(DRAWN); do signoff run -j 1 signoff/$$block.toml || exit 1; done
 
 # CPU SECONDS OF ONE SIMULATION OF EACH BENCH AT TT
 cpu-times: fsm

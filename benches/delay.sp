@@ -1,6 +1,15 @@
 uvmon delay at 10 mV overdrive
 .include fixture.spice
 .include static_inputs.spice
+
+* BLOCKS
+* Every block's schematic is included, so that a configuration that lists only its drawn block
+* still finds the others. signoff drops the copies of the cells that it supplies itself.
+.include ../cells/uvmon_divider.spice
+.include ../cells/uvmon_bias.spice
+.include ../cells/uvmon_preamp.spice
+.include ../cells/uvmon_decision.spice
+.include ../cells/uvmon_buffer.spice
 .include ../cells/uvmon.spice
 .save v(uv) v(vdd) v(rail)
 

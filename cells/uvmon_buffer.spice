@@ -7,7 +7,4 @@ xfirstp middle in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * SECOND INVERTER
 xsecondn out middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 fF and one gate in about 0.1 ns
 xsecondp out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE ESTIMATES
-cmiddle middle vss 1f
 .ends
