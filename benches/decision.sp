@@ -31,8 +31,21 @@ xbuffer cmp uv vdd 0 uvmon_buffer
 cuv uv 0 10f
 xload uv 0 0 vdd vdd uv_load sky130_fd_sc_hd__inv_1
 
+* TAIL SATURATION
+* Replicas of one tail unit on pbias: one copies the tail's own source-drain voltage, two sit well in
+* saturation (0.4 and 0.6 V), and the line through those two is the saturated current at the tail's voltage.
+etail tail_copy 0 xdecision.tail 0 1
+vunit_tail unit_tail 0 {vdd}
+vunit_low unit_low 0 {vdd}
+vunit_high unit_high 0 {vdd}
+vsat_low sat_low 0 {vdd-0.4}
+vsat_high sat_high 0 {vdd-0.6}
+xunit_tail tail_copy pbias unit_tail unit_tail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_low sat_low pbias unit_low unit_low sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_high sat_high pbias unit_high unit_high sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .control
-save v(vdd) v(uv) v(tap) v(vref) v(outp) v(outn) i(vdecision)
+save v(vdd) v(uv) v(tap) v(vref) v(outp) v(outn) i(vdecision) v(xdecision.tail) i(vunit_tail) i(vunit_low) i(vunit_high)
 tran 10n 45u
 let half = v(vdd)[0]/2
 let input = v(outp) - v(outn)
@@ -51,9 +64,18 @@ meas tran input_fall find input when v(uv)=$&half rise=1 from=25u
 let hys_tap_mv = (tap_rise - tap_fall)*1e3
 let hys_input_mv = (input_rise - input_fall)*1e3
 
+* TAIL AT THE BALANCE OF THE TAP
+meas tran tail_v find v(xdecision.tail) at=15u
+meas tran unit_tail_current find i(vunit_tail) at=15u
+meas tran unit_low_current find i(vunit_low) at=15u
+meas tran unit_high_current find i(vunit_high) at=15u
+let vtail_v = v(vdd)[0] - tail_v
+let saturated = unit_low_current + (vtail_v - 0.4)*(unit_high_current - unit_low_current)/0.2
+let tail_sat = unit_tail_current/saturated
+
 * CURRENT
 meas tran decision_current avg i(vdecision) from=5u to=6u
 let idec_ua = -decision_current*1e6
-print uv_disabled_v uv_preset_v uv_released_v hys_tap_mv hys_input_mv idec_ua
+print uv_disabled_v uv_preset_v uv_released_v hys_tap_mv hys_input_mv idec_ua vtail_v tail_sat
 .endc
 .end

@@ -22,14 +22,29 @@ rref ref_source inn 1k
 * PREAMP
 xpreamp inp inn outp outn pbias nbias vdd_preamp 0 uvmon_preamp
 
+* TAIL SATURATION
+* Replicas of one tail unit on pbias: one copies the tail's own source-drain voltage, two sit well in
+* saturation (0.4 and 0.6 V), and the line through those two is the saturated current at the tail's voltage.
+etail tail_copy 0 xpreamp.tail 0 1
+vunit_tail unit_tail 0 {vdd}
+vunit_low unit_low 0 {vdd}
+vunit_high unit_high 0 {vdd}
+vsat_low sat_low 0 {vdd-0.4}
+vsat_high sat_high 0 {vdd-0.6}
+xunit_tail tail_copy pbias unit_tail unit_tail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_low sat_low pbias unit_low unit_low sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_high sat_high pbias unit_high unit_high sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * NEXT STAGES
-xdecision outp outn cmp 0 en pbias vdd 0 uvmon_decision
+* The decision stage is held in preset, so its hysteresis current stays on outp and its steering
+* cannot close a loop around the preamp in the AC and step measurements.
+xdecision outp outn cmp vdd en pbias vdd 0 uvmon_decision
 xbuffer cmp uv vdd 0 uvmon_buffer
 cuv uv 0 10f
 xload uv 0 0 vdd vdd uv_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(pbias) v(nbias) v(xpreamp.tail) v(xpreamp.floor) i(vpreamp) i(vbias) i(vtap)
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(pbias) v(nbias) v(xpreamp.tail) v(xpreamp.floor) i(vpreamp) i(vbias) i(vtap) i(vunit_tail) i(vunit_low) i(vunit_high)
 
 * OPERATING POINT
 op
@@ -46,6 +61,12 @@ echo "vfloor_v = $&floor_voltage"
 echo "ivdd_bias_ua = $&bias_current"
 echo "pbias_v = $&v(pbias)"
 echo "nbias_v = $&v(nbias)"
+let unit_tail_current = -i(vunit_tail)
+let unit_low_current = -i(vunit_low)
+let unit_high_current = -i(vunit_high)
+let saturated = unit_low_current + (tail_voltage - 0.4)*(unit_high_current - unit_low_current)/0.2
+let tail_saturation = unit_tail_current/saturated
+echo "tail_sat = $&tail_saturation"
 
 * GAIN, POLE AND INPUT CAPACITANCE
 ac dec 20 1k 10g
@@ -64,7 +85,7 @@ echo "vos_mv = $&offset"
 
 * WAKE-UP AND STEPS
 tran 0.1n 3800n
-let diff = v(outp) - v(outn)
+let diff = v(outp) - v(outn) - op1.offset_out
 let tap = v(inp) - v(inn)
 meas tran pbias_off_v find v(pbias) at=90n > /dev/null
 meas tran nbias_off_v find v(nbias) at=90n > /dev/null

@@ -1,6 +1,6 @@
 * DIGITAL INPUTS
 * Each level is a 0/1 source scaled to the logic supply, so that alter vlogic moves them too.
-ven_level en_level 0 dc 1
+ven_level en_level 0 dc 1 pwl(0 1 1 1)
 vpreset_level preset_level 0 pwl(0 0 1 0)
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0

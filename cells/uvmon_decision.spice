@@ -1,57 +1,85 @@
 .subckt uvmon_decision inp inn out preset en pbias vdd vss
 
 * TAIL
-xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; four units for 10 uA
-xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; eight units for 20 uA
+xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
-xinp1 left inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 20 um a side, weak inversion at 5 uA
-xinp2 left inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinp3 left inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinp4 left inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinn1 right inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinn2 right inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinn3 right inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinn4 right inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 120 um a side keeps Vsg low enough for about 0.12 V of tail headroom at ss_cold, where the preamp's
+* outputs sit at 0.68 V. Fingers share their diffusions in pairs, so each carries half a drain.
+xinp1 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp2 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp3 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp4 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp5 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp6 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp7 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinp8 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn1 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn2 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn3 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn4 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn5 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn6 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn7 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xinn8 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 
-* DIODE LOADS AND MIRRORS
-* The pair works into diodes, so its drains swing little and the decision is taken on the stage node,
-* where the two mirrored side currents meet.
-xdiodeleft left left vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; long for mirror matching
-xdioderight right right vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirrorleft mirror left vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirrorright stage right vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsourcediode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 um keeps the mirror node fast
-xsource stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MIRROR
+* The stage node is the only slow node, so the mirror stays short and small.
+xdiode1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode2 diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror1 stage diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror2 stage diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* HYSTERESIS
-* A quarter of a bias unit is steered by the decided state onto the side that holds that state, so the
-* hysteresis is set by a current ratio and not by a near-unity device ratio.
-xhysteresis1 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; four units in series
-xhysteresis2 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhysteresis3 hold3 pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhysteresis4 steer pbias hold3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsteerleft left outb steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch only
-xsteerright right out steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* PRESET AND DISABLE
-xpreset stage preset presetlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; overpowers the 5 uA source
-xpreseten presetlow en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdisable stage en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* GAIN STAGE
+xload decide pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; one unit
+xgain decide stage vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the mirror's density, so it trips at balance
 
 * OUTPUT
-* The first inverter switches at about 0.5 V, so the stage node starts the steering after a short swing.
-xlown outb stage vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; low threshold
-xlowp outb stage vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutn out decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp out decide vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutbn outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutbp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* HYSTERESIS
+* A third of a unit is steered onto the preamp output that holds the decided state. Referred to the
+* tap it is 2 Ih/gm of the preamp pair, so the preamp's gain drops out of the hysteresis.
+* Both switches are driven from full-swing inverters, because a switch on the gain stage's own
+* output turned the current off part-way through a decision and read 2 mV less at ff_cold.
+xhysteresis1 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; three units in series
+xhysteresis2 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis3 steer pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsteergood inp out steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteerbad inn outb steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PRESET
+xpreset stage preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sinks the whole tail
+
+* WAKE-UP BLANKING
+* After en rises, the preamp's tail kicks the tap and its outputs take about 0.4 us to settle, which
+* once gave a rail-good pulse on a low rail. A quarter unit charges the timer capacitor, and the
+* gain stage is held at rail-bad until the capacitor crosses the inverter threshold.
+xenablen enableb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenablep enableb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtimer1 timer1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four units in series
+xtimer2 timer2 pbias timer1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtimer3 timer3 pbias timer2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtimer4 charge pbias timer3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcharge vss charge vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gate capacitor, about 0.4 us at tt
+xreset charge enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xblankn blank charge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xblankp blank charge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xforce decide blank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE ESTIMATES
-cleft left vss 3f
-cright right vss 3f
-cmirror mirror vss 2f
-cstage stage vss 2f
+cstage stage vss 3f
+cdiode diode vss 3f
 ctail tail vss 3f
+cdecide decide vss 2f
 .ends

@@ -1,27 +1,29 @@
 .subckt uvmon_preamp inp inn outp outn pbias nbias vdd vss
 
 * TAIL
-xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; eight units for 20 uA
-xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; ten units for 25 uA
+xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail9 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail10 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
 * Each half has its n-well on the tail, so the pair runs without body effect at a 0.6 V input.
 * L is 0.16 um because 0.15 um has 40% more output conductance and 0.18 um costs another 50 mV of tail
-* headroom at ss_cold.
-xinp1 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08  ; 75 um a side for 2.4 mV sigma
-xinp2 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xinp3 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xinp4 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xinn1 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xinn2 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xinn3 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xinn4 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+* headroom at ss_cold. Fingers share their diffusions in pairs, so each carries half a drain.
+xinp1 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04  ; 75 um a side for 2.4 mV sigma
+xinp2 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
+xinp3 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
+xinp4 outn inp tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
+xinn1 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
+xinn2 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
+xinn3 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
+xinn4 outp inn tail tail sky130_fd_pr__pfet_01v8 w=18.75 l=0.16 ad=2.719 as=2.719 pd=19.04 ps=19.04
 
 * LOADS
 xloadp1 outp outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; common mode 0.67 V at ss_cold
@@ -30,21 +32,23 @@ xloadn1 outn outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.5
 xloadn2 outn outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * BLEED
-* Three 2.5 uA fingers a side take about two thirds of the side current past the load, which cuts
-* the load's gm to about a third for the gain.
+* Four 2.5 uA fingers a side take about four fifths of the side current past the load, which cuts
+* the load's gm for the gain.
 * The bleed sources sit on the floor node, so a starved side stops about 0.1 V below the
 * common mode, where its bleed gives way, instead of falling to ground.
 xbleedp1 outp nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2.5 uA a finger, low saturation voltage
 xbleedp2 outp nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbleedp3 outp nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbleedp4 outp nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbleedn1 outn nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbleedn2 outn nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbleedn3 outn nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbleedn4 outn nbias floor vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FLOOR
 * The floor diode runs at a tenth of the load's current density, so it tracks the output common mode
 * about four thermal voltages below it over process and temperature.
-xfloor1 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 15 uA at a tenth of the load density
+xfloor1 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 20 uA at a tenth of the load density
 xfloor2 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor3 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor4 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -62,6 +66,12 @@ xfloor15 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=4
 xfloor16 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor17 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor18 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor19 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor20 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor21 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor22 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor23 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor24 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * WIRE ESTIMATES
 coutp outp vss 5f
