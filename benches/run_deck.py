@@ -46,12 +46,13 @@ def render(template, tokens=None):
     return text
 
 
-def run(text, name, folder=None):
+def run(text, name, folder=None, settings=None):
     """Runs one deck in the run folder and gives its log. Any ngspice error raises BenchError."""
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | (settings or {}))
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

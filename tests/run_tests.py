@@ -72,13 +72,13 @@ def plain_deck(name, circuit):
     place = folder()
     text = (ROOT / "benches" / name).read_text()
     text = re.sub(r"(?m)^\.include (\w+\.spice)$", lambda match: f".include {ROOT / 'benches' / match[1]}", text)
+    text = re.sub(r"(?m)^\.include \.\./cells/uvmon_\w+\.spice\n", "", text)
     cells = "" if ".include ../cells/uvmon.spice" in text else f".include {place / 'stand_in.spice'}\n"
     text = text.replace(".include ../cells/uvmon.spice", f".include {place / 'stand_in.spice'}")
     title, body = text.split("\n", 1)
     (place / "stand_in.spice").write_text(circuit)
     deck = f"{title}\n{MODELS}.temp 27\n.param vdd=1.8\n{cells}{body}"
-    os.environ["SPICE_USERINIT_DIR"] = str(place)
-    return run_deck.run(deck, Path(name).stem, place)
+    return run_deck.run(deck, Path(name).stem, place, {"SPICE_USERINIT_DIR": str(place)})
 
 
 def near(value, expected, tolerance):
@@ -260,6 +260,65 @@ def decision_hysteresis_behind_a_gain_of_1_5():
 @test
 def decision_fails_on_a_stuck_flag():
     fails(plain_deck, "decision.sp", stand_in(BLOCKS, ideal_hys_input=1))
+
+
+# TAIL SATURATION
+# At 0.4 and 0.6 V the tail sits on the two replicas that define the saturated line, so the ratio is 1.
+
+@test
+def preamp_tail_on_the_saturated_line():
+    for drop in (0.4, 0.6):
+        values = run_deck.figures(plain_deck("preamp.sp", stand_in(BLOCKS, ideal_preamp_tail_drop=drop)),
+                                  ["vtail_v", "tail_sat"])
+        near(values["vtail_v"], drop, 1e-3)
+        near(values["tail_sat"], 1.0, 2e-3)
+
+
+@test
+def preamp_tail_in_triode():
+    values = run_deck.figures(plain_deck("preamp.sp", stand_in(BLOCKS, ideal_preamp_tail_drop=0.03)),
+                              ["vtail_v", "tail_sat"])
+    near(values["vtail_v"], 0.03, 1e-3)
+    assert 0.5 < values["tail_sat"] < 0.8, values
+
+
+@test
+def decision_tail_on_the_saturated_line_and_in_triode():
+    values = run_deck.figures(plain_deck("decision.sp", stand_in(BLOCKS, ideal_decision_tail_drop=0.6)),
+                              ["vtail_v", "tail_sat"])
+    near(values["vtail_v"], 0.6, 1e-3)
+    near(values["tail_sat"], 1.0, 2e-3)
+    values = run_deck.figures(plain_deck("decision.sp", stand_in(BLOCKS, ideal_decision_tail_drop=0.03)),
+                              ["tail_sat"])
+    assert 0.5 < values["tail_sat"] < 0.8, values
+
+
+@test
+def tail_fails_without_a_tail_node():
+    fails(plain_deck, "decision.sp", BLOCKS.replace("btail tail vss v = v(vdd) - ideal_decision_tail_drop\n", ""))
+
+
+# ENABLE
+
+@test
+def enable_without_a_glitch():
+    # uv falls ideal_tau*ln(2) after en when the rail is good.
+    values = run_deck.figures(plain_deck("enable.sp", stand_in()), ["uv_low_ratio", "wake_ns"])
+    near(values["uv_low_ratio"], 1.0, 0.01)
+    near(values["wake_ns"], 20*math.log(2), 1.0)
+
+
+@test
+def enable_with_a_glitch_and_a_300_ns_wake():
+    circuit = stand_in(ideal_glitch=0.8, ideal_wake_us=0.3, ideal_glitch_from_us=0.35, ideal_glitch_to_us=0.4)
+    values = run_deck.figures(plain_deck("enable.sp", circuit), ["uv_low_ratio", "wake_ns"])
+    near(values["uv_low_ratio"], 0.2, 0.01)
+    near(values["wake_ns"], 300 + 20*math.log(2), 2.0)
+
+
+@test
+def enable_fails_on_a_stuck_flag():
+    fails(lambda: run_deck.figures(plain_deck("enable.sp", stand_in(ideal_fall0=-1)), ["uv_low_ratio"]))
 
 
 # WHOLE CIRCUIT WITH THE FSM

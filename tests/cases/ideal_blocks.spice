@@ -3,6 +3,7 @@
 * Divider: tap = rail*(ideal_ratio0 + ideal_ratio_step*code) behind a pole of ideal_tap_tau.
 * Preamp: outp - outn = ideal_gain*(inp - inn) behind a pole of ideal_pole, 40 fF on inp.
 * Decision: out = 1 below -ideal_hys_input/2 at its input, 0 above +ideal_hys_input/2.
+* Preamp and decision tails: ideal_preamp_tail_drop and ideal_decision_tail_drop below vdd.
 
 .subckt uvmon_divider rail tap trim0 trim1 trim2 trim3 trim4 vdd vss
 .param ideal_ratio0=0.6 ideal_ratio_step=0.0017 ideal_tap_tau=2n
@@ -27,19 +28,20 @@ bnbias nbias vss v = 1.2*v(ready)
 .ends
 
 .subckt uvmon_preamp inp inn outp outn pbias nbias vdd vss
-.param ideal_gain=2 ideal_pole=1.5n
+.param ideal_gain=2 ideal_pole=1.5n ideal_preamp_tail_drop=0.55
 cinput inp vss 40f
 bdiff diff vss v = ideal_gain*(v(inp) - v(inn))
 rpole diff pole 1k
 cpole pole vss {ideal_pole/1k}
 boutp outp vss v = 0.5*v(nbias) + v(pole)/2
 boutn outn vss v = 0.5*v(nbias) - v(pole)/2
-btail tail vss v = v(vdd) - 0.55
+btail tail vss v = v(vdd) - ideal_preamp_tail_drop
 bfloor floor vss v = 0.5*v(nbias) - 0.1
 .ends
 
 .subckt uvmon_decision inp inn out preset en pbias vdd vss
-.param ideal_hys_input=0.016 ideal_delay=5n
+.param ideal_hys_input=0.016 ideal_delay=5n ideal_decision_tail_drop=0.55
+btail tail vss v = v(vdd) - ideal_decision_tail_drop
 bthreshold threshold vss v = v(state) > 0.5 ? ideal_hys_input/2 : -ideal_hys_input/2
 btarget target vss v = v(en) < 0.9 ? 1 : (v(preset) > 0.9 ? 0 : (v(inp) - v(inn) < v(threshold) ? 1 : 0))
 rstate target state 1k
