@@ -4,13 +4,13 @@ export TMPDIR ?= /tmp
 
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
-BENCHES := threshold delay hysteresis supply monitor preamp divider divider_tap decision
-DRAWN := uvmon_buffer
+BENCHES := threshold delay hysteresis supply monitor enable preamp divider divider_tap decision
+DRAWN := uvmon_buffer uvmon_preamp
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all fsm rtl-check layout layout-images test monitor check cpu-times clean
+.PHONY: all fsm rtl-check layout layout-images test monitor check crossings cpu-times clean
 
 all: fsm layout
 
@@ -50,10 +50,21 @@ monitor: fsm
 	signoff sim signoff/uvmon.toml monitor --corner tt
 
 # EVERYTHING THAT CI RUNS
-# The drawn blocks are signed off on one core, because their KLayout DRC must run on one thread.
+# The drawn blocks are signed off side by side, each on one core, because their KLayout DRC must
+# run on one thread.
 check: fsm rtl-check test layout
 	signoff run signoff/uvmon.toml
-	for block in $(DRAWN); do signoff run -j 1 signoff/$$block.toml || exit 1; done
+	mkdir -p build/signoff
+	for block in $(DRAWN); do signoff run -j 1 signoff/$$block.toml > build/signoff/$$block.log 2>&1 & done; \
+	status=0; for block in $(DRAWN); do wait -n || status=1; done; \
+	for block in $(DRAWN); do cat build/signoff/$$block.log; done; exit $$status
+
+# SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ff_cold,ss_cold_low_rc,ss_hot_low_rc,ff_hot_high_rc
+CROSSING_BENCHES := divider_tap preamp decision delay hysteresis enable
+
+crossings: fsm layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 
 # CPU SECONDS OF ONE SIMULATION OF EACH BENCH AT TT
 cpu-times: fsm

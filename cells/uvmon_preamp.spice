@@ -72,9 +72,4 @@ xfloor21 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=4
 xfloor22 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor23 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor24 floor floor vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* WIRE ESTIMATES
-coutp outp vss 5f
-coutn outn vss 5f
-ctail tail vss 5f
 .ends

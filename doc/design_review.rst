@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner with real loads, the logic's sequences, and the CPU time of the longest run.
 Each row below is a fault that was shown with numbers, what was done about it, and the bench or row that
-covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one.
+covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one. R12 to R15 were found in a
+review of the first complete schematics, which ran more cases with ``signoff sim``, and R16 onward in
+a review of the rebuilt decision stage before it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +92,43 @@ covers it now. R1 to R9 were found in the first review, R10 and R11 in a second 
        from the state that its edge leaves, to 0.2 mV.
      - benches ``threshold``, ``delay``, ``hysteresis`` and ``monitor``, and the tests of the trip
        search. The model bench is not built yet and carries the rule in its pending row.
+   * - R12
+     - Code 16, the rail held 20 mV below the falling trip, ``en`` rising through its standard-cell
+       buffer: ``uv`` falls to 0 about 28 ns after ``en`` and stays low for 33 ns (tt) to 57 ns
+       (ss_hot), so a bad rail reads good. The preamp's tail kicks the tap by about 100 mV as it turns
+       on, and the preamp's outputs take about 0.4 us to settle.
+     - high
+     - A wake-up timer in the decision stage, a quarter unit charging a gate capacitor, holds the gain
+       stage at rail-bad for 0.36 to 0.50 us after ``en`` rises and is reset while ``en`` is low.
+     - bench ``enable``, row ``enable_low_rail`` (lowest ``uv`` after ``en`` rises at least half the
+       supply, every corner)
+   * - R13
+     - The hysteresis reads 8.59 mV at ss, -40 C and 1.98 V, 19.9 mV at ff, 125 C and 1.62 V, and 2 of
+       20 mismatch samples read 8.4 mV at ss_cold. The decision stage's own hysteresis is divided by
+       the preamp's gain, which moves from 1.67 to 2.20 over the corners, and the ratio of the
+       hysteresis current to the tail current moves with supply.
+     - high
+     - The hysteresis current (three bias units in series) is steered onto the preamp output that holds
+       the decided state, from full-swing inverters. Referred to the tap it is 2 Ih/gm of the preamp
+       pair, so the preamp's gain drops out, and the current and the tail come from the same unit.
+       What remains is the weak-inversion factor of absolute temperature (about 1.76 over the
+       crossings, against 1.6 hoped for).
+     - rows ``hysteresis``, ``hysteresis_mismatch`` (20 samples at every corner),
+       ``hysteresis_cold_high_supply`` and ``hysteresis_fast_crossings``
+   * - R14
+     - The decision stage's tail keeps 0.08 V at ss_cold, because the preamp's outputs sit at 0.67 V
+       there.
+     - medium
+     - Bias units of L = 1 um, a decision pair of 120 um a side at L = 0.15 um. Both benches now read
+       each tail's current against a saturated replica at the tail's own voltage. The decision tail
+       keeps 0.116 V and 96 % of its saturated current at ss_cold.
+     - rows ``preamp_tail`` and ``decision_tail`` (at least 0.95 at every corner)
+   * - R15
+     - The decision stage makes 15.0 to 18.5 ns of the 17.9 to 21.3 ns delay, while the supply current
+       is 50.1 uA of the 70 uA allowed.
+     - medium
+     - The decision stage is rebuilt as a pair into an NMOS mirror and a gain stage, with 20 uA in its
+       tail, and the preamp's tail is raised to 25 uA. The stretch row (15 ns) is still missed at
+       ss_hot and ff_hot after eight recorded attempts (design notes).
+     - rows ``delay``, ``delay_stretch`` and ``supply_current``
+

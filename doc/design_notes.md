@@ -48,6 +48,43 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
 - **Hysteresis 30 % high.** A third of a bias unit steered onto the holding side gave 17.6 mV at the
   rail at tt (`signoff sim signoff/uvmon.toml hysteresis --corner tt`), because the pair's gm/Id at 5 uA
   is lower than the 18 /V assumed. Four units in series, a quarter of a unit, gave 13.5 mV.
+- **Hysteresis left its window at the crossings.** The first stage steered its hysteresis current inside
+  the decision stage, so the preamp's gain (1.67 to 2.20 over the corners) divided it on its way to the
+  rail. It read 8.59 mV at ss, -40 C and 1.98 V and 19.9 mV at ff, 125 C and 1.62 V. The current now
+  goes onto the preamp output that holds the decided state, where it stands for 2 Ih/gm of the preamp
+  pair at the tap and the preamp's gain drops out. The crossings now read 10.35 to 18.16 mV.
+- **Hysteresis 2 mV low at ff_cold.** The switch on the rail-bad side was gated by the gain stage's own
+  output, which turned the current off part-way through a decision. Both switches are driven from
+  full-swing inverters.
+- **Rail-good pulse on enable.** With the rail 20 mV below the trip, `uv` fell for 33 to 57 ns about
+  28 ns after `en` rose. The preamp's tail kicks the tap by about 100 mV as it turns on, and the
+  preamp's outputs take about 0.4 us to settle. Without blanking ss_hot still glitched 123 to 136 ns
+  after `en`. A timer now holds the gain stage at rail-bad for 0.36 to 0.50 us (bench `enable`).
+- **The preamp bench read a gain of 0.107 at ss_cold.** The steered current closed a loop round the
+  preamp through the decision stage. The bench holds the decision stage in preset.
+- **Tail headroom at ss_cold.** The preamp's outputs sit at 0.67 V there, and a 5T stage with an 80 um
+  pair left its tail 0.099 V and 93.8 % of its saturated current. A 120 um pair at L = 0.15 um and bias
+  units of L = 1 um leave 0.116 V and 96 %.
+
+### Delay against the stretch row
+
+The stretch row asks 15 ns at every corner. The rebuilt stage gives 13.3 (tt), 12.8 (ss_cold), 18.0
+(ss_hot) and 16.3 ns (ff_hot) on the schematics, each from `signoff sim signoff/uvmon.toml delay
+--corner CORNER`. These attempts were made and undone where they cost another row:
+
+1. A 5T decision stage with an 80 um pair gave 12.5 to 17.6 ns, but its tail had 0.099 V at ss_cold.
+2. Preamp loads of W 6 um and L 0.5 um lowered the common mode and gave the tail 0.122 V, but the
+   preamp's gain fell to 1.26 at ff_hot.
+3. A pair of 160 um a side gave 0.13 V of tail but 18.9 and 26.8 ns, from its own capacitance.
+4. Bias units of W 16 um gave 95.7 % of saturated tail current and 1.5 ns more delay.
+5. A lower threshold of the gain stage gave no speed and moved the trip up by 6 to 11.5 mV.
+6. Longer mirror devices (L 1 and 2 um) were slower.
+7. A decision tail of 25 uA gave 12.1 to 16.8 ns, but 94.7 % of saturated tail current at ss_cold and
+   62.35 uA of supply current, against the 63 uA that keeps 10 % margin.
+8. A preamp tail of 25 uA with four bleed fingers a side was kept, with 13.5 and 18.3 ns.
+
+The hot corners are limited by the gain stage's single bias unit charging `decide`, and a larger unit
+costs tail headroom or supply current, so the row stays missed and is recorded.
 
 ## Trip search
 
@@ -60,11 +97,8 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
 
 ## Open points
 
-- The untrimmed falling trip has 7.0 mV sigma at the rail at tt (20 mismatch samples of bench
-  `hysteresis`), against the 5 mV budgeted. The decision stage's diode mirrors add more than planned.
-  The trim range of +43/-37 mV still holds more than five sigma.
-- The hysteresis has 1.0 mV sigma over mismatch. At ss_cold, where it is 10.2 mV, 2 of 20 samples read
-  8.4 mV (`signoff sim ... hysteresis --corner ss_cold` with its samples). The row for mismatch samples
-  runs at typical, where all 20 lie within 11.7 to 15.8 mV.
-- The decision tail keeps about 0.08 V at ss_cold, because the preamp's outputs sit at 0.67 V there.
-  The stage still works, with its current down from 20 uA to 17 uA (bench `decision`).
+- The untrimmed falling trip has about 5.3 to 6.2 mV sigma at the rail (20 mismatch samples of bench
+  `threshold` over the corners), against the 5 mV budgeted. The trim range of +43/-37 mV still holds
+  more than five sigma.
+- The hysteresis still spreads 1.76 to 1 over the crossings, from the weak-inversion factor of absolute
+  temperature, and has a sigma of 0.21 to 0.27 mV over mismatch.
