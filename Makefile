@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
 BENCHES := threshold delay hysteresis supply monitor enable preamp divider divider_tap decision
-DRAWN := uvmon_buffer uvmon_preamp
+DRAWN := uvmon_buffer uvmon_preamp uvmon_decision
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -132,3 +132,15 @@ a review of the rebuilt decision stage before it was drawn.
        ss_hot and ff_hot after eight recorded attempts (design notes).
      - rows ``delay``, ``delay_stretch`` and ``supply_current``
 
+   * - R16
+     - ``vdd`` and ``en`` ramp together from 0 to 1.62 V in 1 us at ss_cold, code 16, the rail 20 mV
+       below the trip: ``uv`` falls below half the supply for 28.5 ns at 1.107 us. While the supply is
+       low the mux switches are off and the tap is pulled up to 0.98 V through junction capacitance.
+       The wake-up timer counts from ``en`` during the ramp and releases the gain stage while the tap
+       is still coming down. Slower ramps give longer rail-good pulses, all below 1.62 V.
+     - medium
+     - None in the circuit, because the monitor has no supply detector of its own (it has no
+       self-biased block). ``en`` must stay low until the supply is within 1.62 to 1.98 V, as the port
+       table says, and ``uv`` is valid 0.5 us after ``en`` rises.
+     - bench ``enable`` (``en`` rising with the supply in range). The ramp decks were run once on the
+       schematics and are not in CI.
