@@ -27,6 +27,12 @@ proc via1 {x y} {
 }
 proc via2 {x y} { paint_square via2 $x $y 0.28 }
 
+# Second metal down to a contact strip that has local interconnect only
+proc drop {x y} {
+    mcon $x $y
+    via1 $x $y
+}
+
 # First metal up to third at one point
 proc stack {x y} {
     via1 $x $y
@@ -35,15 +41,22 @@ proc stack {x y} {
     paint_rect metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
 }
 
+proc stack4 {x y} {
+    stack $x $y
+    paint_square via3 $x $y 0.32
+    paint_square metal4 $x $y 0.5
+}
+
 # The generators always draw at the origin of the edit cell, so each device is drawn in a cell of
 # its own and flattened into the top cell where it is placed.
-proc draw_fet {type w l nf x y} {
+proc draw_fet {type w l nf x y {options {}}} {
     set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters nf $nf
     dict set parameters guard 0    ;# taps are strips beside the rows
     dict set parameters viagate 0  ;# gate contacts stop on local interconnect, so metal can cross them
+    set parameters [dict merge $parameters $options]
     set top [cellname list self]
     load device -silent
     box 0 0 0 0
@@ -144,8 +157,10 @@ set inn_trunk 5.4
 # DEVICES
 draw_fet pfet 8 1 8 -5.9 0
 draw_fet pfet 8 1 8 5.9 0
-draw_fet pfet 15 0.15 18 0 -14.2
-draw_fet nfet 2 0.5 4 0 -25.13
+# The pair's contacts stop on local interconnect. A full-height first-metal strip on every contact
+# put some 10 fF on stage and on diode against the tail strips beside them.
+draw_fet pfet 15 0.15 18 0 -14.2 {viasrc 0 viadrn 0}
+draw_fet nfet 2 0.5 4 0 -25.13 {viadrn 0}
 draw_fet nfet 8 5 1 $charge_x $charge_y
 
 # strip columns: x, NMOS width, PMOS width, gate offset
@@ -287,22 +302,23 @@ paint_rect nwell -5.245 [expr {$pair_y - 8.0}] 5.245 [expr {$pair_y + 8.0}]
 tap_column nsub -5.065 [expr {$pair_y - 7.5}] -4.775 [expr {$pair_y + 7.5}]
 tap_column nsub 4.775 [expr {$pair_y - 7.5}] 5.065 [expr {$pair_y + 7.5}]
 
-# tracks over the pair: tail, stage and diode in turn from the top
-for {set j 0} {$j < 10} {incr j} {
-    set y [expr {$pair_y + 6.75 - 1.5 * $j}]
-    set net [lindex {tail stage diode} [expr {$j % 3}]]
-    if {$net eq "tail"} {
-        track $pair $y -5.12 5.12 $pair_tail_contacts
-        if {$j == 0} { via2 $tail_trunk $y }
-        via1 -4.92 $y
-        via1 4.92 $y
-        continue
-    }
+# tracks over the pair: tail at the top, diode and stage at the bottom next to the mirror
+set tail_track [expr {$pair_y + 6.75}]
+set diode_track [expr {$pair_y - 5.25}]
+set stage_track [expr {$pair_y - 6.75}]
+paint_rect metal2 -5.12 [expr {$tail_track - 0.15}] 5.12 [expr {$tail_track + 0.15}]
+foreach k $pair_tail_contacts { drop [contact_x $pair $k] $tail_track }
+via1 -4.92 $tail_track
+via1 4.92 $tail_track
+via2 $tail_trunk $tail_track
+foreach net {stage diode} {
     set columns {}
     foreach k $pair_drain_contacts drain $pair_drains {
         if {$drain eq $net} { lappend columns $k }
     }
-    track $pair $y [expr {[contact_x $pair [lindex $columns 0]] - 0.2}] [expr {[contact_x $pair [lindex $columns end]] + 0.2}] $columns
+    set y [set ${net}_track]
+    wire2 $y [expr {[contact_x $pair [lindex $columns 0]] - 0.2}] [expr {[contact_x $pair [lindex $columns end]] + 0.2}]
+    foreach k $columns { drop [contact_x $pair $k] $y }
     via2 [set ${net}_trunk] $y
 }
 
@@ -381,18 +397,21 @@ gate_up reset [expr {$track_out + 0.16}]
 via1 $gate_x(reset) $track_out
 
 # decide
+# The run across the strip is in fourth metal, clear of the second-metal tracks for out, enableb
+# and stage that ran beside it.
 paint_rect metal2 [expr {$decide_x - 0.15}] [expr {$track_decide - 0.15}] [expr {$decide_x + 0.15}] -3.4
-wire2 $track_decide [expr {$decide_x - 0.2}] [expr {$drain_x(force) + 0.2}]
+wire2 $track_decide [expr {$decide_x - 0.2}] [expr {$gate_x(out) + 0.15}]
 gate_up out [expr {$track_decide + 0.16}]
-via1 $gate_x(out) $track_decide
+stack4 $gate_x(out) $track_decide
 line1 $drain_x(gain) $strip_n [expr {$track_decide + 0.16}]
-via1 $drain_x(gain) $track_decide
+stack4 $drain_x(gain) $track_decide
 line1 $drain_x(force) $strip_n [expr {$track_decide + 0.16}]
-via1 $drain_x(force) $track_decide
+stack4 $drain_x(force) $track_decide
+paint_rect metal4 [expr {$gate_x(out) - 0.25}] [expr {$track_decide - 0.15}] [expr {$drain_x(force) + 0.25}] [expr {$track_decide + 0.15}]
 
 # stage
 wire2 $track_stage [expr {[contact_x $mirror 2] - 0.2}] [expr {$drain_x(preset) + 0.2}]
-via1 [contact_x $mirror 2] $track_stage
+drop [contact_x $mirror 2] $track_stage
 via2 $stage_trunk $track_stage
 gate_up gain [expr {$track_stage + 0.16}]
 via1 $gate_x(gain) $track_stage
@@ -401,8 +420,8 @@ via1 $drain_x(preset) $track_stage
 
 # diode and preset share the upper track
 wire2 $track_upper [expr {[contact_x $mirror 0] - 0.2}] [expr {[contact_x $mirror 4] + 0.2}]
-via1 [contact_x $mirror 0] $track_upper
-via1 [contact_x $mirror 4] $track_upper
+drop [contact_x $mirror 0] $track_upper
+drop [contact_x $mirror 4] $track_upper
 via2 $diode_trunk $track_upper
 wire2 $track_upper [expr {$gate_x(preset) - 0.2}] $right
 gate_up preset [expr {$track_upper + 0.16}]
@@ -438,9 +457,9 @@ line1 $drain_x(steergood) $strip_p [expr {$gap_middle + 0.16}]
 stack $drain_x(steergood) $gap_middle
 
 # TRUNKS
-trunk $tail_trunk [expr {$pair_y + 6.45}] -2.2
-trunk $stage_trunk [expr {$track_stage - 0.3}] [expr {$pair_y + 5.55}]
-trunk $diode_trunk [expr {$track_upper - 0.3}] [expr {$pair_y + 4.05}]
+trunk $tail_trunk [expr {$tail_track - 0.3}] -2.2
+trunk $stage_trunk [expr {$track_stage - 0.3}] [expr {$stage_track + 0.3}]
+trunk $diode_trunk [expr {$track_upper - 0.3}] [expr {$diode_track + 0.3}]
 trunk $steer_trunk [expr {$track_steer - 0.3}] -4.7
 trunk $en_trunk [expr {$track_stage - 0.3}] -4.1
 trunk $inn_trunk [expr {$track_inn - 0.3}] [expr {$pair_bottom + 0.3}]
