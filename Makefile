@@ -46,7 +46,7 @@ test: fsm
 	$(PYTHON) tests/run_tests.py
 
 # MAIN JOB: WHOLE CIRCUIT AT THE TYPICAL CORNER
-monitor: fsm
+monitor: fsm layout
 	signoff sim signoff/uvmon.toml monitor --corner tt
 
 # EVERYTHING THAT CI RUNS
@@ -67,7 +67,7 @@ crossings: fsm layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 
 # CPU SECONDS OF ONE SIMULATION OF EACH BENCH AT TT
-cpu-times: fsm
+cpu-times: fsm layout
 	mkdir -p build/cpu
 	printf '%s\n' $(BENCHES) | xargs -P 8 -I{} sh -c \
 	  '/usr/bin/time -f "{} %U %S" -o build/cpu/{}.time signoff sim signoff/uvmon.toml {} --corner tt --samples 0 --out build/cpu/{} > build/cpu/{}.log 2>&1'

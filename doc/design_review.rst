@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner with real loads, the logic's sequences, and the CPU time of the longest run.
 Each row below is a fault that was shown with numbers, what was done about it, and the bench or row that
-covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one. R12 to R15 were found in a
-review of the first complete schematics, which ran more cases with ``signoff sim``, and R16 onward in
-a review of the rebuilt decision stage before it was drawn.
+covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one, R12 to R15 in a
+review of the first complete schematics, which ran more cases with ``signoff sim``, and R16 in a review
+of the rebuilt decision stage before it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,10 @@ a review of the rebuilt decision stage before it was drawn.
        is 50.1 uA of the 70 uA allowed.
      - medium
      - The decision stage is rebuilt as a pair into an NMOS mirror and a gain stage, with 20 uA in its
-       tail, and the preamp's tail is raised to 25 uA. The stretch row (15 ns) is still missed at
-       ss_hot and ff_hot after eight recorded attempts (design notes).
+       tail, and the preamp's tail is raised to 25 uA. On the schematics the delay is 12.8 to 17.9 ns
+       and the supply current 57.4 uA at tt. Extracted, after a second layout of the decision stage,
+       it is 16.9 to 23.3 ns. The stretch row (15 ns) stays missed after nine recorded attempts
+       (design notes).
      - rows ``delay``, ``delay_stretch`` and ``supply_current``
 
    * - R16

@@ -7,56 +7,77 @@ a limited-swing PMOS preamp, whose gain lets a decision stage with hysteresis sw
 millivolts at the rail. The reference (0.6 V) and the bias current (10 uA) come from outside. A
 successive-approximation FSM in SystemVerilog finds the trim code with the rail held at 0.950 V.
 
-All five analog blocks are first-cut schematics. No block is drawn yet, and the real-number model, the
-logic benches, the flow run and the datasheet are still to come (see `signoff/pending`).
+The preamp, the decision stage and the buffer are drawn in Magic, and every row of the monitor runs on
+their extracted netlists. The divider and the bias are schematics. The real-number model, the logic
+benches, the flow run and the datasheet are still to come (see `signoff/pending`).
 
 ```
-          ┌──────────────┐ tap  ┌────────┐ outp ┌──────────┐ cmp ┌────────┐
- rail ───►│ divider      │─────►│ preamp │─────►│ decision │────►│ buffer │──► uv
-          │ res_high_po  │      │        │ outn │ hyst.    │     └────────┘
-          │ 5-bit tree   │ vref►│        │─────►│ preset   │◄── preset
-          └──────▲───────┘      └───▲────┘      └────▲─────┘
-                 │ trim[4:0]        │ pbias, nbias    │ pbias, en
+          ┌──────────────┐ tap  ┌────────┐ outp ┌───────────┐ cmp ┌────────┐
+ rail ───►│ divider      │─────►│ preamp │◄────►│ decision  │────►│ buffer │──► uv
+          │ res_high_po  │      │        │ outn │ pair,     │     └────────┘
+          │ 5-bit tree   │ vref►│        │◄────►│ mirror,   │◄── preset
+          └──────▲───────┘      └───▲────┘      │ wake-up   │
+                 │ trim[4:0]        │           └─────▲─────┘
+                 │                  │ pbias, nbias    │ pbias, en
                  │              ┌───┴─────────────────┴┐
                  │              │ bias mirror          │◄── ibias (10 uA), en
                  │              └──────────────────────┘
           trim FSM (RTL): clk rst_n start uv ──► trim[4:0] preset done range_error
 ```
 
+The decision stage steers a small current back onto the preamp output that holds its state, which
+sets the hysteresis, and holds `uv` at 1 for about 0.4 us after `en` rises while the preamp settles.
+
 ## Results
 
-Schematic figures at the typical corner (tt, 1.8 V, 27 C), each from
-`signoff sim signoff/uvmon.toml BENCH --corner tt` on the schematics of this tree.
+Each row at the four locked corners, on the schematics (S) and with the preamp, decision stage and
+buffer extracted (E). The divider and the bias are schematics in both. Figures come from two runs:
 
-| Row | Limit | tt | Bench | Status |
-|---|---|---|---|---|
-| trim (threshold the FSM ends on) | 0.945 to 0.955 V | 0.9524 V, code 15 | monitor | met, schematic |
-| function_tt (errors at the checkpoints) | 0 | 0 | monitor | met, schematic |
-| threshold (trimmed at 27 C and 1.8 V, held over supply and temperature) | 0.9405 to 0.9595 V | 0.9500 to 0.9548 V | threshold | met, schematic |
-| supply_current | at most 70 uA | 50.1 uA | supply | met, schematic |
-| delay (+50 mV to -10 mV about the trip) | at most 40 ns | 18.0 ns | delay | met, schematic |
-| delay_stretch | at most 15 ns | 18.0 ns | delay | missed, schematic (stretch, gates nothing) |
-| delay_high_rail (from 1.10 V) | at most 40 ns | 21.0 ns | delay | met, schematic |
-| hysteresis | 9 to 21 mV | 13.5 mV | hysteresis | met, schematic |
-| hysteresis_mismatch (20 samples) | 9 to 21 mV | 11.7 to 15.8 mV | hysteresis | met, schematic |
-| preamp_gain | at least 1.5 | 1.87 | preamp | met, schematic |
-| divider_settling (tap at code 16) | at most 3 ns | 0.49 ns | divider_tap | met, schematic |
-| divider_step | 2.25 to 2.75 mV | 2.59 mV | divider | met, schematic |
-| divider_range_high (trip at code 0) | at least 0.985 V | 0.9931 V | divider | met, schematic |
-| divider_range_low (trip at code 31) | at most 0.915 V | 0.9128 V | divider | met, schematic |
-| disable (`uv` with `en` low) | at least 1.5 V | 1.80 V | decision | met, schematic |
-| preset (`uv` with preset high, rail low) | at most 0.1 V | 0.000 V | decision | met, schematic |
-| preset_release (`uv` after preset, rail low) | at least 1.5 V | 1.80 V | decision | met, schematic |
+- S: `signoff sim signoff/uvmon.toml threshold delay hysteresis supply monitor enable preamp divider
+  divider_tap decision --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0` on commit 1e70e4d,
+  whose schematics carry estimated wire loads.
+- E: `signoff run signoff/uvmon.toml` on commit d4a2fb3. Its monitor bench found no FSM build in that
+  run, so trim and function come from `signoff sim signoff/uvmon.toml monitor --corner
+  tt,ss_cold,ss_hot,ff_hot` on the same commit.
 
-Schematic figures at the other corners, each from one `signoff sim signoff/uvmon.toml BENCH --corner
-CORNER` on the schematics of this tree. `signoff run` repeats them all in CI.
+| Row | Limit | tt S | tt E | ss_cold S | ss_cold E | ss_hot S | ss_hot E | ff_hot S | ff_hot E |
+|---|---|---|---|---|---|---|---|---|---|
+| threshold over supply and temperature (V) | 0.9405 to 0.9595 | 0.9497 to 0.9540 | 0.9497 to 0.9540 | 0.9497 to 0.9538 | 0.9498 to 0.9538 | 0.9497 to 0.9538 | (run as ss_cold) | 0.9475 to 0.9521 | 0.9475 to 0.9521 |
+| trim, trip the FSM ends on (V) | 0.945 to 0.955 | 0.9520 | 0.9520 | 0.9507 | 0.9507 | 0.9524 | 0.9524 | 0.9505 | 0.9505 |
+| mismatch, 20 trimmed samples (V) | 0.945 to 0.955 | | 0.9500 to 0.9525 | | | | | | |
+| function (errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply_current (uA) | at most 70 | 57.4 | 57.4 | 55.2 | | 57.7 | | 59.7 | |
+| delay at 10 mV (ns) | at most 40 | 13.3 | 17.6 | 12.8 | 16.9 | 17.9 | 23.3 | 16.3 | 22.1 |
+| delay_stretch (ns, stretch) | at most 15 | 13.3 | 17.6 | 12.8 | 16.9 | 17.9 | 23.3 | 16.3 | 22.1 |
+| delay_high_rail, from 1.10 V (ns) | at most 40 | 16.3 | 21.9 | 14.8 | 20.2 | 20.8 | 27.9 | 20.9 | 28.2 |
+| hysteresis (mV) | 9 to 21 | 13.87 | 13.87 | 10.94 | 10.94 | 17.58 | 17.58 | 17.97 | 17.97 |
+| hysteresis_mismatch, 20 samples (mV) | 9 to 21 | | 13.28 to 14.45 | | 10.35 to 11.33 | | 16.99 to 18.16 | | 17.19 to 18.36 |
+| hysteresis at 1.98 V (mV) | 9 to 21 | 13.67 | | 10.35 | 10.35 | 17.58 | | 17.97 | |
+| preamp_gain | at least 1.5 | 2.04 | 2.04 | 2.40 | 2.40 | 2.16 | 2.16 | 1.81 | 1.81 |
+| preamp_tail (against saturated) | at least 0.95 | 1.000 | 1.000 | 0.977 | 0.977 | 1.000 | 1.000 | 0.992 | 0.992 |
+| decision_tail (against saturated) | at least 0.95 | 1.000 | 1.000 | 0.960 | 0.960 | 1.000 | 1.000 | 0.989 | 0.989 |
+| enable_low_rail (lowest `uv` after `en`, share of supply) | at least 0.5 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| divider_settling, tap at code 16 (ns) | at most 3 | 0.49 | 0.71 | 0.16 | 0.38 | 0.16 | 0.38 | 0.71 | 0.81 |
+| divider_step (mV) | 2.25 to 2.75 | 2.59 | 2.59 | 2.60 | 2.60 | 2.58 | 2.58 | 2.58 | 2.59 |
+| divider_range_high, trip at code 0 (V) | at least 0.985 | 0.9927 | 0.9927 | 0.9940 | 0.9940 | 0.9901 | 0.9901 | 0.9909 | 0.9911 |
+| divider_range_low, trip at code 31 (V) | at most 0.915 | 0.9124 | 0.9124 | 0.9136 | 0.9136 | 0.9100 | 0.9100 | 0.9108 | 0.9108 |
+| disable, `uv` with `en` low (V) | at least 1.5 | 1.80 | 1.80 | 1.62 | 1.62 | 1.62 | 1.62 | 1.98 | 1.98 |
+| preset, `uv` in preset (V) | at most 0.1 | 0.000 | 0.001 | -0.001 | 0.000 | 0.000 | 0.000 | -0.001 | 0.002 |
+| preset_release, `uv` after preset (V) | at least 1.5 | 1.79 | 1.80 | 1.61 | 1.62 | 1.62 | 1.62 | 1.97 | 1.98 |
 
-| Figure | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|
-| delay (ns) | 17.9 | 20.1 | 21.3 |
-| delay from 1.10 V (ns) | 19.8 | 22.9 | 25.8 |
-| hysteresis (mV) | 10.2 | 16.6 | 19.3 |
-| monitor errors, trimmed trip (V) | 0, 0.9505 | 0, 0.9507 | 0, 0.9520 |
+A blank cell is a figure that its run did not make (some rows run at typical or at one corner only).
+Every row that gates is met. The stretch row of delay is missed at every corner, after the attempts
+that `doc/design_notes.md` records. The S figures of divider_settling come from the divider bench
+before it held the decision stage in preset. `uv` is valid 0.36 to 0.50 us after `en` rises (bench
+`enable`, E run). The crossings beyond the four corners are in `doc/corners.md`.
+
+The layouts of the drawn blocks, each drawn by its script in `layout/` (`make layout`):
+
+| Block | Size | Layout |
+|---|---|---|
+| preamp | 17.6 x 85.6 um | ![preamp](doc/uvmon_preamp_layout.png) |
+| decision stage | 24.0 x 34.1 um | ![decision stage](doc/uvmon_decision_layout.png) |
+| buffer | 4.0 x 6.1 um | ![buffer](doc/uvmon_buffer_layout.png) |
 
 Whole circuit at tt: `en` and `start` rise together at 1 us, the FSM trims with the rail at 0.950 V,
 then the rail rises, drops to 10 mV below the trimmed trip and recovers.
@@ -73,7 +94,7 @@ its run folder. It needs matplotlib, which comes from PyPI and is used for plots
 | rail | analog in | monitored rail, about 20 uA into the divider |
 | vref | analog in | 0.6 V reference |
 | ibias | current in | 10 uA bias |
-| en | digital in | 1 enables, 0 turns the currents off and forces `uv` to 1 |
+| en | digital in | 1 enables, 0 turns the currents off and forces `uv` to 1. It must stay low until the supply is within 1.62 to 1.98 V, and `uv` is valid 0.5 us after it rises |
 | trim0 to trim4 | digital in | trim code, higher codes give a lower falling trip |
 | preset | digital in | 1 holds the decision stage in the rail-good state |
 | uv | digital out | 1 when the rail is below the trip |
@@ -81,14 +102,19 @@ its run folder. It needs matplotlib, which comes from PyPI and is used for plots
 
 ## Set-up
 
-The machine must have ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, the SKY130 kit under
-`PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
+The machine must have ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, Magic, the SKY130
+kit under `PDK_ROOT` and `signoff`, the project's sign-off command, which runs KLayout for DRC. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. While rows are pending it ends on SIGNOFF OPEN.
 
 ```
 make monitor    # whole circuit with the trim FSM at tt
-make check      # FSM build, synthesis check, tests of the measurements, signoff run
+make check      # FSM build, synthesis check, tests of the measurements, layouts, signoff run
 ```
+
+`make check` runs `signoff run` on the monitor's configuration and on the configuration of each drawn
+block (`signoff/uvmon_preamp.toml`, `signoff/uvmon_decision.toml`, `signoff/uvmon_buffer.toml`), which
+add DRC, LVS and the extracted delay of that block. `make crossings` runs the shortest bench of each
+block at the crossings of `doc/corners.md`, outside CI.
 
 `bash .ci/run` is what CI runs. It also prints the CPU seconds of one simulation of each bench at tt
 (`make cpu-times`) and the pending list.
@@ -117,6 +143,7 @@ its spec check, and the whole CI run less than 5 minutes.
 | `rtl/` | trim FSM |
 | `benches/` | ngspice benches, the trip and trim searches, the command benches' scripts |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | tests of the measurement scripts and searches |
+| `layout/` | one Magic script for each drawn block |
+| `tests/` | tests of the measurement scripts and searches, behavioural stand-ins and planted faults in `tests/cases/` |
 | `tools/` | generator of the divider netlist |
-| `doc/` | design review, design notes, plots |
+| `doc/` | design review, design notes, corners and crossings, plots |

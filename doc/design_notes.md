@@ -83,8 +83,51 @@ The stretch row asks 15 ns at every corner. The rebuilt stage gives 13.3 (tt), 1
    62.35 uA of supply current, against the 63 uA that keeps 10 % margin.
 8. A preamp tail of 25 uA with four bleed fingers a side was kept, with 13.5 and 18.3 ns.
 
+9. On the extracted core the delay rose to 20.0 (tt) and 26.75 ns (ss_hot). A second layout of the
+   decision stage cut the wiring on `stage`, `diode` and `decide` (see Layout) and gave 17.6 (tt),
+   16.9 (ss_cold), 23.3 (ss_hot) and 22.1 ns (ff_hot) in `signoff run signoff/uvmon.toml` on commit
+   d4a2fb3.
+
 The hot corners are limited by the gain stage's single bias unit charging `decide`, and a larger unit
 costs tail headroom or supply current, so the row stays missed and is recorded.
+
+## Layout
+
+- **Ideal wire loads do not match in LVS.** The schematics' wire estimates were removed from each
+  block as it was drawn, since the extracted netlist now carries the wiring.
+- **Vias on the generators' contact strips.** The strips are 0.23 um wide, narrower than a 0.26 um via,
+  and Magic flagged 648 via.5a errors in the preamp (KLayout passed). Each via gets a 0.26 by 0.32 um
+  pad of first metal.
+- **Gate contacts near a tap rail.** The floor rows' lower gate contacts sat 0.20 um from the tap rail,
+  against 0.235 um (licon.9). The rails moved down 0.05 um. Turning those contacts off instead made the
+  generator re-centre the device and opened the floor diodes.
+- **Latch-up distance.** The middle of a 20 um floor row was more than 15 um from a p-tap (LU.2). P-tap
+  columns stand at both ends of the floor rows.
+- **Metal ends at vias.** Second-metal tracks ended too close to their end vias in the decision stage
+  (m2.5, met2.5 and via2.4a), and third-metal trunks 0.1 um past their vias (via2.5). Tracks run 0.2 um
+  and trunks 0.3 um past their last via.
+- **Pair well on its own net.** LVS found the decision pair's well and sources apart from the tail,
+  because the tail trunk had no via onto the pair's top tail track.
+- **Extracted wiring far above the estimates.** Extraction found 189 fF of wiring on the preamp and
+  192 fF on the decision stage, against 15 fF and 11 fF estimated. About 31 fF sits on `stage` and
+  30 fF on `diode`, mostly from the 15 um finger contacts of the pair and the tracks over it. The
+  monitor's delay at tt rose from 13.3 ns on the schematics to 20.0 ns extracted (`signoff sim
+  signoff/uvmon.toml delay --corner tt`). Each pair contact carried a 15 um strip of first metal beside
+  the tail's. The pair's and the mirror's contacts now stop on local interconnect with vias only where
+  a track crosses, three tracks run over the pair instead of ten, and `decide` crosses the block on
+  fourth metal away from `out`, `enableb` and `stage`. That left 13.6 fF on `stage`, 13.6 fF on `diode`,
+  8.0 fF on `decide` and 160 fF in all, and a delay of 17.6 ns at tt and 23.35 ns at ss_hot (from 20.0
+  and 26.75 ns). Per femtofarad `decide` costs about twice what `stage` costs (5 fF added by hand in the
+  extracted netlist gave 1.05 and 0.50 ns at tt). What remains on `stage` and `diode` comes from the
+  contact strips at the generator's finger pitch, whose drain area is 2.475 um2 against the 2.175 um2 of
+  the schematic.
+
+## Benches
+
+- **The divider bench read 25.6 ns at a crossing.** At ss, 125 C, 1.62 V and low passives the code-16
+  step ended 0.15 mV below the trip, the free decision stage flipped 60 ns later, and its kickback
+  through the preamp moved the tap by 5 % of the step. The bench holds the decision stage in preset,
+  as the trim search does while the tap settles, and reads 1.68 ns there.
 
 ## Trip search
 
@@ -97,8 +140,10 @@ costs tail headroom or supply current, so the row stays missed and is recorded.
 
 ## Open points
 
-- The untrimmed falling trip has about 5.3 to 6.2 mV sigma at the rail (20 mismatch samples of bench
-  `threshold` over the corners), against the 5 mV budgeted. The trim range of +43/-37 mV still holds
-  more than five sigma.
-- The hysteresis still spreads 1.76 to 1 over the crossings, from the weak-inversion factor of absolute
-  temperature, and has a sigma of 0.21 to 0.27 mV over mismatch.
+- The 20 trimmed mismatch samples of row `mismatch` lie within 0.9500 to 0.9525 V at tt, with 0.69 mV
+  sigma (`signoff run signoff/uvmon.toml` on commit d4a2fb3).
+- The hysteresis still spreads 1.76 to 1 over the crossings (10.35 to 18.16 mV), from the
+  weak-inversion factor of absolute temperature, and has a sigma of 0.26 to 0.29 mV over the 20
+  mismatch samples at each corner (same run).
+- `en` must stay low until the supply is in range. A supply ramp with `en` high can release the
+  wake-up timer before the tap has settled (design review, R16).
