@@ -121,19 +121,21 @@ block at the crossings of `doc/corners.md`, outside CI.
 
 | Bench | CPU seconds at tt | Simulations |
 |---|---|---|
-| threshold | 34.6 | four, one at each end of supply and temperature |
-| monitor | 31.7 | three |
-| delay | 17.3 | one |
-| preamp | 15.5 | one |
-| divider | 14.9 | one |
-| hysteresis | 11.6 | one |
-| divider_tap | 8.0 | one |
-| decision | 4.0 | one |
-| supply | 2.1 | one |
+| hysteresis | 111.5 | one |
+| monitor | 52.7 | three |
+| threshold | 51.9 | four, one at each end of supply and temperature |
+| enable | 48.4 | one |
+| delay | 30.8 | one |
+| preamp | 30.5 | one |
+| divider | 28.8 | one |
+| divider_tap | 14.1 | one |
+| decision | 7.9 | one |
+| supply | 6.7 | one |
 
 These seconds were printed by `make cpu-times` in the CI run (`bash .ci/run` on a clean clone) of commit
-b1ea68a, which runs the nine benches eight at a time on 8 cores. In that run `signoff run` took 97 s for
-its spec check, and the whole CI run less than 5 minutes.
+e711927, which runs the ten benches eight at a time on 8 cores, each with its own extraction of the
+drawn blocks. In that run `signoff run signoff/uvmon.toml` took 278 s for its spec check, and the whole
+CI run 8 min 45 s.
 
 ## Layout of the tree
 
