@@ -26,9 +26,10 @@ rtl-check:
 	yosys -q -p "read_slang rtl/uvmon_trim.sv; synth -top uvmon_trim; check -assert" -l build/uvmon_trim.synth.log
 
 # LAYOUT
-# Each drawn block has one Magic script, which writes its .mag and GDS under build/layout.
+# Each drawn block has one Magic script, which writes its .mag and GDS under build/layout. The
+# scripts share their drawing procedures from layout/draw.tcl.
 # Magic exits with 0 after an error in a script, so the views are removed first and must exist after.
-build/layout/%.mag build/layout/%.gds: layout/%.tcl
+build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1

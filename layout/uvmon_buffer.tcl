@@ -4,39 +4,7 @@ file mkdir $out_dir
 
 load $name -silent
 
-proc place_box {x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# The generators always draw at the origin of the edit cell, so each device is drawn in a cell of
-# its own and flattened into the top cell where it is placed.
-proc draw_fet {type w x y} {
-    set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set parameters w $w
-    dict set parameters l 0.15
-    dict set parameters guard 0    ;# taps are strips under the rails
-    dict set parameters viagate 0  ;# gate contacts stop on local interconnect, so metal can cross them
-    set top [cellname list self]
-    load device -silent
-    box 0 0 0 0
-    sky130::sky130_fd_pr__${type}_01v8_draw $parameters
-    load $top
-    place_box $x $y $x $y
-    getcell device child 0 0
-    flatten -doinplace
-    cellname delete device
-}
-
-proc label_port {text index x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    label $text c metal1
-    port make $index
-}
+source layout/draw.tcl
 
 # FLOORPLAN
 # The NMOS row hangs down from y = 0 and the PMOS row stands on y = gap, one column for each
@@ -53,8 +21,8 @@ set right 2.4
 
 # DEVICES
 foreach x $columns wn $nmos_widths wp $pmos_widths {
-    draw_fet nfet $wn $x [expr {-$wn / 2.0}]
-    draw_fet pfet $wp $x [expr {$gap + $wp / 2.0}]
+    draw_fet nfet $wn 0.15 1 $x [expr {-$wn / 2.0}]
+    draw_fet pfet $wp 0.15 1 $x [expr {$gap + $wp / 2.0}]
 }
 
 # TAPS AND RAILS
@@ -97,10 +65,10 @@ paint_rect metal1 [expr {$first + 0.105}] 0.26 [expr {$second - 0.555}] 0.55
 paint_rect metal1 [expr {$second + 0.105}] 0.26 [expr {$second + 0.8}] 0.55
 
 # PORTS
-label_port in 1 [expr {$first - 0.845}] 0.26 [expr {$first - 0.555}] 0.55
-label_port out 2 [expr {$second + 0.4}] 0.26 [expr {$second + 0.8}] 0.55
-label_port vdd 3 $left $vdd_low $right $vdd_high
-label_port vss 4 $left $vss_low $right $vss_high
+label_port in metal1 1 [expr {$first - 0.845}] 0.26 [expr {$first - 0.555}] 0.55
+label_port out metal1 2 [expr {$second + 0.4}] 0.26 [expr {$second + 0.8}] 0.55
+label_port vdd metal1 3 $left $vdd_low $right $vdd_high
+label_port vss metal1 4 $left $vss_low $right $vss_high
 
 # VIEWS
 cd $out_dir
