@@ -71,7 +71,8 @@ that `doc/design_notes.md` records. The S figures of divider_settling come from 
 before it held the decision stage in preset. `uv` is valid 0.36 to 0.50 us after `en` rises (bench
 `enable`, E run). The crossings beyond the four corners are in `doc/corners.md`.
 
-The layouts of the drawn blocks, each drawn by its script in `layout/` (`make layout`):
+The layouts of the drawn blocks, each drawn by its script in `layout/` (`make layout`). The sizes are
+the bounding boxes of the GDS that `make layout` wrote on commit e711927.
 
 | Block | Size | Layout |
 |---|---|---|
@@ -79,22 +80,24 @@ The layouts of the drawn blocks, each drawn by its script in `layout/` (`make la
 | decision stage | 24.0 x 34.1 um | ![decision stage](doc/uvmon_decision_layout.png) |
 | buffer | 4.0 x 6.1 um | ![buffer](doc/uvmon_buffer_layout.png) |
 
-Whole circuit at tt: `en` and `start` rise together at 1 us, the FSM trims with the rail at 0.950 V,
+Whole circuit at tt, with the preamp, decision stage and buffer extracted: `en` and `start` rise
+together at 1 us, the FSM holds preset through its wake-up wait and trims with the rail at 0.950 V,
 then the rail rises, drops to 10 mV below the trimmed trip and recovers.
 
 ![monitor at tt](doc/monitor_tt.png)
 
-The plot is drawn by `doc/plot_monitor.py` from the `monitor_wave.txt` that the monitor bench writes in
-its run folder. It needs matplotlib, which comes from PyPI and is used for plots only.
+The plot is drawn by `doc/plot_monitor.py` from the `monitor_wave.txt` that the monitor bench wrote in
+its run folder in the E run's `signoff sim signoff/uvmon.toml monitor` at tt (commit d4a2fb3). It needs
+matplotlib, which comes from PyPI and is used for plots only.
 
 ## Use
 
 | Port | Direction | Function |
 |---|---|---|
-| rail | analog in | monitored rail, about 20 uA into the divider |
+| rail | analog in | monitored rail, 20.2 uA into the divider at tt (bench divider_tap, E run, divider schematic) |
 | vref | analog in | 0.6 V reference |
 | ibias | current in | 10 uA bias |
-| en | digital in | 1 enables, 0 turns the currents off and forces `uv` to 1. It must stay low until the supply is within 1.62 to 1.98 V, and `uv` is valid 0.5 us after it rises |
+| en | digital in | 1 enables, 0 turns the currents off and forces `uv` to 1. It must stay low until the supply is within 1.62 to 1.98 V, and `uv` is valid 0.5 us after it rises (see Results) |
 | trim0 to trim4 | digital in | trim code, higher codes give a lower falling trip |
 | preset | digital in | 1 holds the decision stage in the rail-good state |
 | uv | digital out | 1 when the rail is below the trip |
@@ -103,8 +106,9 @@ its run folder. It needs matplotlib, which comes from PyPI and is used for plots
 ## Set-up
 
 The machine must have ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, Magic, the SKY130
-kit under `PDK_ROOT` and `signoff`, the project's sign-off command, which runs KLayout for DRC. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off. While rows are pending it ends on SIGNOFF OPEN.
+kit under `PDK_ROOT` and `signoff`, the project's sign-off command, which runs KLayout for DRC. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. While rows are pending it ends on SIGNOFF
+OPEN.
 
 ```
 make monitor    # whole circuit with the trim FSM at tt
@@ -145,7 +149,7 @@ CI run 8 min 45 s.
 | `rtl/` | trim FSM |
 | `benches/` | ngspice benches, the trip and trim searches, the command benches' scripts |
 | `signoff/` | configuration, locked limits, pending list |
-| `layout/` | one Magic script for each drawn block |
+| `layout/` | one Magic script for each drawn block, and the drawing procedures they share |
 | `tests/` | tests of the measurement scripts and searches, behavioural stand-ins and planted faults in `tests/cases/` |
 | `tools/` | generator of the divider netlist |
 | `doc/` | design review, design notes, corners and crossings, plots |
