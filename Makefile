@@ -4,13 +4,15 @@ export TMPDIR ?= /tmp
 
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
-BENCHES := threshold delay hysteresis supply monitor enable preamp divider divider_tap decision
+BENCHES := threshold delay hysteresis supply monitor enable preamp divider divider_tap decision model fsm fsm_reset flow
 DRAWN := uvmon_buffer uvmon_preamp uvmon_decision
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
+JOBS ?= 8
+comma := ,
 
-.PHONY: all fsm rtl-check layout layout-images test monitor check crossings cpu-times clean
+.PHONY: all fsm rtl-check layout layout-images test monitor check crossings cpu-times model-params mismatch clean
 
 all: fsm layout
 
@@ -73,6 +75,22 @@ cpu-times: fsm layout
 	printf '%s\n' $(BENCHES) | xargs -P 8 -I{} sh -c \
 	  '/usr/bin/time -f "{} %U %S" -o build/cpu/{}.time signoff sim signoff/uvmon.toml {} --corner tt --samples 0 --out build/cpu/{} > build/cpu/{}.log 2>&1'
 	cat build/cpu/*.time | awk '{ printf "%-12s %6.1f s\n", $$1, $$2 + $$3 }'
+
+# MODEL PARAMETERS AT THE FOUR CORNERS
+# The fsm bench reads the typical set. Each file is copied from the run folder of the model bench.
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+model-params: fsm layout
+	signoff sim signoff/uvmon.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 -j 4 --out build/model
+	for corner in $(MODEL_CORNERS); do \
+	  { echo "# Written by make model-params from the model bench at $$corner (signoff sim, extracted core)."; \
+	    cat build/model/spec/model/$$corner/uvmon_model_$$corner.params; } > model/uvmon_model_$$corner.params; \
+	done
+
+# LONG MISMATCH RUN AT TT, OUTSIDE CI
+# 200 samples of the trimmed threshold, and of the untrimmed trip and hysteresis at code 16.
+mismatch: fsm layout
+	signoff sim signoff/uvmon.toml threshold model --corner tt --samples 200 -j $(JOBS) --out build/mismatch
 
 clean:
 	rm -rf build

@@ -26,15 +26,23 @@ module uvmon_trim #(
     logic [4:0]            trial;  // bit under test, one-hot; zero for the code 0 check
     logic                  last_check;
     logic [1:0]            uv_sync;
+    logic [1:0]            start_sync;
     logic                  start_seen;
+    logic                  start_edge;
     logic [4:0]            kept;   // code after this decision
 
-    assign kept = uv_sync[1] ? (code | trial) : code;
+    assign kept       = uv_sync[1] ? (code | trial) : code;
+    assign start_edge = start_sync[1] && !start_seen;
 
-    // SYNCHRONISER
+    // SYNCHRONISERS
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) uv_sync <= 2'b00;
-        else        uv_sync <= {uv_sync[0], uv};
+        if (!rst_n) begin
+            uv_sync    <= 2'b00;
+            start_sync <= 2'b00;
+        end else begin
+            uv_sync    <= {uv_sync[0], uv};
+            start_sync <= {start_sync[0], start};
+        end
     end
 
     // SEARCH
@@ -46,19 +54,19 @@ module uvmon_trim #(
             trial       <= '0;
             last_check  <= 1'b0;
             start_seen  <= 1'b0;
-            trim        <= '0;
+            trim        <= 5'b10000;   // untrimmed centre, whose trip lies nearest the target
             preset      <= 1'b0;
             done        <= 1'b0;
             range_error <= 1'b0;
         end else begin
-            start_seen <= start;
+            start_seen <= start_sync[1];
             case (state)
                 IDLE, FINISHED: begin
-                    if (start && !start_seen) begin
+                    if (start_edge) begin
                         state       <= WAKE;
                         count       <= COUNT_BITS'(WAKE_CYCLES - 1);
                         code        <= '0;
-                        trim        <= '0;
+                        trim        <= 5'b10000;
                         preset      <= 1'b1;
                         done        <= 1'b0;
                         range_error <= 1'b0;
@@ -74,6 +82,7 @@ module uvmon_trim #(
                         trial      <= 5'b10000;
                         last_check <= 1'b0;
                         trim       <= 5'b10000;
+                        preset     <= 1'b1;
                     end
                 end
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the benches' own measurements on a behavioural stand-in with known trips, hysteresis and delay."""
 
+import importlib
 import math
 import os
 import re
@@ -60,6 +61,8 @@ def command_bench(arguments, circuit, vdd=1.8, temp=27):
         if path.is_file():
             text = path.read_text().replace(".include $ROOT/cells/uvmon.spice", "* stand-in from the netlist")
             (copy / "benches" / path.name).write_text(text)
+    for name in ("model", "rtl"):
+        (copy / name).symlink_to(ROOT / name)
     (copy / "build").mkdir()
     (copy / "build/uvmon_trim_cosim.vvp").symlink_to(ROOT / "build/uvmon_trim_cosim.vvp")
     environment = os.environ | signoff_files(place, circuit, vdd, temp)
@@ -380,7 +383,15 @@ def runner_refuses_an_ngspice_error():
     fails(run_deck.run, "title\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n", "bad", place)
 
 
+def load_modules():
+    """Tests of the other benches' scripts, in tests/*_tests.py, which register with @test from here."""
+    sys.modules.setdefault("run_tests", sys.modules[__name__])
+    for path in sorted(Path(__file__).parent.glob("*_tests.py")):
+        importlib.import_module(path.stem)
+
+
 def main():
+    load_modules()
     selected = [function for function in TESTS if not sys.argv[1:] or function.__name__ in sys.argv[1:]]
 
     def attempt(function):
