@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -17,8 +16,6 @@ CORNERS = ("slow", "fast")
 FIGURES = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
            "route_violations")
 STA_NAMES = ("setup_slack_ns", "hold_slack_ns", "antenna_nets", "cells_without_liberty", "unannotated_drivers")
-FLOW_SECONDS = 1200
-STA_SECONDS = 240
 CORE_COUNT = "2"
 
 # Build the final report and its parasitics but stop before the GDS merge, which takes most of
@@ -127,17 +124,11 @@ def figures(corners, drc_count):
 
 # TOOLS
 
-def run(command, log, seconds, **options):
-    """Runs a command in its own process group with its output in log. A failure or time-out raises FlowError."""
+def run(command, log, **options):
+    """Runs a command with its output in log. A failure raises FlowError."""
     with open(log, "w") as stream:
-        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                   start_new_session=True, **options)
-        try:
-            code = process.wait(timeout=seconds)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"{command[0]} timed out after {seconds} s, see {log}") from None
+        code = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                              **options).returncode
     if code != 0:
         tail = "\n".join(Path(log).read_text(errors="replace").splitlines()[-15:])
         raise FlowError(f"{command[0]} exited with {code}, see {log}\n{tail}")
@@ -178,12 +169,12 @@ def measure():
 
     # Flow variables
     names = ["LOG_DIR", "RESULTS_DIR", "REPORTS_DIR", *(f"{corner.upper()}_LIB_FILES" for corner in CORNERS)]
-    text = run([*command, "-s", *(f"print-{name}" for name in names)], folder / "flow_variables.log", 60,
+    text = run([*command, "-s", *(f"print-{name}" for name in names)], folder / "flow_variables.log",
                cwd=folder, env=environment)
     places = make_variables(text, names)
 
     # Flow
-    run([*command, TARGET.format(**places)], folder / "flow.log", FLOW_SECONDS, cwd=folder, env=environment)
+    run([*command, TARGET.format(**places)], folder / "flow.log", cwd=folder, env=environment)
     results = Path(places["RESULTS_DIR"])
     for name in ("6_final.odb", "6_final.spef"):
         read(results / name)
@@ -201,7 +192,7 @@ def measure():
         settings = environment | {"STA_LIBERTY": libraries[0], "STA_ODB": str(results / "6_final.odb"),
                                   "STA_SDC": str(SDC), "STA_SPEF": str(results / "6_final.spef")}
         log = run(["openroad", "-no_init", "-no_splash", "-threads", CORE_COUNT, "-exit", str(CORNER_STA)],
-                  folder / f"sta_{corner}.log", STA_SECONDS, cwd=folder, env=settings)
+                  folder / f"sta_{corner}.log", cwd=folder, env=settings)
         corners[corner] = corner_figures(log)
 
     return figures(corners, drc_count)

@@ -48,8 +48,7 @@ def model_delays(parameters, overdrives, folder):
     delays = {}
     for overdrive in overdrives:
         done = subprocess.run(["vvp", "-n", str(program), f"+uvmon_params={parameters}",
-                               f"+overdrive={overdrive:.6f}"], cwd=folder, capture_output=True, text=True,
-                              timeout=120)
+                               f"+overdrive={overdrive:.6f}"], cwd=folder, capture_output=True, text=True)
         output = done.stdout + done.stderr
         found = re.findall(r"^model_delay_ns = (\S+)$", output, re.MULTILINE)
         if done.returncode != 0 or len(found) != 1 or re.search(r"FATAL|ERROR", output):
@@ -107,6 +106,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

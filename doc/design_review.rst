@@ -5,8 +5,8 @@ The plan was reviewed before design by working concrete cases through it: headro
 start-up at the worst corner with real loads, the logic's sequences, and the CPU time of the longest run.
 Each row below is a fault that was shown with numbers, what was done about it, and the bench or row that
 covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one, R12 to R15 in a
-review of the first complete schematics, which ran more cases with ``signoff sim``, and R16 in a review
-of the rebuilt decision stage before it was drawn.
+review of the first complete schematics, which ran more cases with ``signoff sim``, R16 in a review
+of the rebuilt decision stage before it was drawn, and R17 and R18 in a review of the trim FSM's RTL.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ of the rebuilt decision stage before it was drawn.
      - high
      - The decision wait is a parameter that counts the synchroniser, 18 cycles at 10 MHz, for about
        0.25 mV.
-     - row ``trim`` (monitor), rows ``trim_model`` and ``fsm_bench`` (pending)
+     - row ``trim`` (monitor), rows ``trim_model`` and ``fsm_bench``
    * - R4
      - In weak inversion the hysteresis scales with absolute temperature, so 15 mV at 27 C is above
        21 mV at 125 C.
@@ -90,8 +90,8 @@ of the rebuilt decision stage before it was drawn.
      - high
      - Every trip is found by bisection with the rail held at each level for 3 us, each trial starting
        from the state that its edge leaves, to 0.2 mV.
-     - benches ``threshold``, ``delay``, ``hysteresis`` and ``monitor``, and the tests of the trip
-       search. The model bench is not built yet and carries the rule in its pending row.
+     - benches ``threshold``, ``delay``, ``hysteresis``, ``monitor`` and ``model``, and the tests of the
+       trip search
    * - R12
      - Code 16, the rail held 20 mV below the falling trip, ``en`` rising through its standard-cell
        buffer: ``uv`` falls to 0 about 28 ns after ``en`` and stays low for 33 ns (tt) to 57 ns
@@ -146,3 +146,25 @@ of the rebuilt decision stage before it was drawn.
        table says, and ``uv`` is valid 0.5 us after ``en`` rises.
      - bench ``enable`` (``en`` rising with the supply in range). The ramp decks were run once on the
        schematics and are not in CI.
+
+   * - R17
+     - A reset or a second ``start`` after a trim leaves code 0 on the divider. ``rst_n`` cleared
+       ``trim`` to 0, and a ``start`` edge in FINISHED set ``trim`` to 0 and ``preset`` to 1. Code 0's
+       falling trip is 0.9931 V at tt, so a healthy rail at 0.990 V reads as undervoltage (``uv`` at
+       1.80 V with the rail at 0.990 V and at 0.980 V, transistors at code 0, tt). During the wake-up
+       and every preset the monitor is blind, because ``preset`` forces rail-good.
+     - high
+     - Reset gives code 16, the untrimmed centre, with ``preset`` low. Outside a search the FSM holds
+       its result with ``preset`` low. A new search starts on code 16.
+     - bench ``fsm`` (a reset after ``done`` and a restart after ``done``), bench ``fsm_reset``, rows
+       ``fsm_bench`` and ``fsm_reset``
+   * - R18
+     - ``start`` entered the FSM with no synchroniser. It fed ``start_seen`` and the state, count, code,
+       trim, preset, done and range_error flops in the same cycle, so an edge inside the setup window
+       could move some of them and not others (for example WAKE with ``preset`` still 0, which lets the
+       stale ``uv`` of 1 keep bit 4, as in R5).
+     - medium
+     - ``start`` passes two flops like ``uv``, and its edge is detected after them. ``preset`` is
+       asserted again when the first trial begins.
+     - bench ``fsm`` (``start`` edges off the clock, ``start`` raised twice). A setup violation itself
+       cannot be shown in Icarus.

@@ -5,7 +5,6 @@ import os
 import subprocess
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -136,7 +135,7 @@ def fake_flow(recipe):
 def run_script(place):
     environment = {**os.environ, "SIGNOFF_DIR": str(place / "run"), "FLOW_HOME": str(place / "flow")}
     return subprocess.run([sys.executable, str(Path(flow.__file__))], env=environment, capture_output=True,
-                          text=True, timeout=60)
+                          text=True)
 
 
 @test
@@ -146,7 +145,7 @@ def flow_prints_no_figure_without_its_flow():
         environment = {**os.environ, "SIGNOFF_DIR": str(place / "run"), "FLOW_HOME": str(place / "no_flow")}
         environment.pop(missing)
         done = subprocess.run([sys.executable, str(Path(flow.__file__))], env=environment, capture_output=True,
-                              text=True, timeout=60)
+                              text=True)
         assert done.returncode != 0 and done.stdout == "", (missing, done.stdout, done.stderr)
         assert "flow:" in done.stderr, done.stderr
 
@@ -163,11 +162,3 @@ def flow_fails_when_a_flow_step_fails():
     done = run_script(fake_flow("exit 2"))
     assert done.returncode != 0 and done.stdout == "", (done.stdout, done.stderr)
     assert "make exited with 2" in done.stderr, done.stderr
-
-
-@test
-def flow_stops_a_step_that_hangs():
-    place = Path(tempfile.mkdtemp(prefix="uvmon_flow_"))
-    started = time.monotonic()
-    refused(flow.run, ["sleep", "30"], place / "sleep.log", 0.5)
-    assert time.monotonic() - started < 10

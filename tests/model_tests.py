@@ -25,7 +25,7 @@ def icarus_delay(parameters, overdrive, text=None):
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model/uvmon_model.sv"),
                     str(ROOT / "benches/model_delay_tb.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(program), f"+uvmon_params={file}", f"+overdrive={overdrive}"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from fsm import (RAIL, TYPICAL, best_code, half_step, placed, read_parameters,  # noqa: E402
+                 write_parameters)
+from run_deck import BenchError, environment  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / "uvmon_trim.sv", ROOT / "model" / "uvmon_model.sv", ROOT / "benches" / "fsm_reset_tb.sv"]
+RESETS = 8
+LEAST_SAMPLES = 20000   # the resets and searches take about 100 us at one sample each 2 ns
+SHOWN_FAILURES = 30
+
+COUNT_LINE = re.compile(r"^(samples|resets|failures) (\d+)$")
+FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$")
+
+
+def parse_run(text):
+    counts = {}
+    failure_lines = 0
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if ended and not FINISH_LINE.match(line):
+            raise BenchError(f"output after the end of the run: {line}")
+        if line.startswith("error at "):
+            failure_lines += 1
+        elif match := COUNT_LINE.match(line):
+            if match[1] in counts:
+                raise BenchError(f"two {match[1]} lines")
+            counts[match[1]] = int(match[2])
+        elif line == "end of run":
+            ended = True
+        elif not FINISH_LINE.match(line):
+            raise BenchError(f"unexpected output: {line}")
+    if not ended:
+        raise BenchError("the run did not reach its end")
+    if missing := [name for name in ("samples", "resets", "failures") if name not in counts]:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    if counts["resets"] != RESETS:
+        raise BenchError(f"{counts['resets']} resets made, {RESETS} planned")
+    if counts["samples"] < LEAST_SAMPLES:
+        raise BenchError(f"only {counts['samples']} samples taken")
+    if failure_lines != min(counts["failures"], SHOWN_FAILURES):
+        raise BenchError(f"{failure_lines} error lines for failures {counts['failures']}")
+    return {"failures": counts["failures"], "samples": counts["samples"]}
+
+
+def code_0_check(typical):
+    """Parameters whose best code is 0, so the search makes its sixth decision."""
+    values = placed(typical, 0, RAIL + half_step(typical, 0))
+    if best_code(values) != 0:
+        raise BenchError("the reset case does not place the best code at 0")
+    return values
+
+
+def main():
+    environment(("SIGNOFF_DIR",))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR is no folder: {folder}")
+    for source in [*SOURCES, TYPICAL]:
+        if not source.is_file():
+            raise BenchError(f"{source} is missing")
+    parameters = folder / "fsm_reset.params"
+    write_parameters(parameters, code_0_check(read_parameters(TYPICAL.read_text())))
+
+    program = folder / "fsm_reset_tb.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-o", str(program), *map(str, SOURCES)]
+    built = subprocess.run(command, capture_output=True, text=True)
+    if built.returncode != 0 or (built.stdout + built.stderr).strip():
+        raise BenchError(f"iverilog failed on the reset bench: {(built.stdout + built.stderr).strip()}")
+
+    done = subprocess.run(["vvp", "-n", str(program), f"+uvmon_params={parameters}"], cwd=folder,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "fsm_reset.log").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"vvp exited with {done.returncode}: {output.strip()[-600:]}")
+    for line in output.splitlines():
+        if line.startswith("error at "):
+            print(line, file=sys.stderr)
+    for name, value in parse_run(output).items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
