@@ -15,9 +15,9 @@ CHECK_OVERDRIVE = 0.010   # never used in the fit
 WAKE_NS = 500             # blanking after en, the longest that bench enable reads; not fitted
 MODEL_SOURCES = [ROOT / "model" / "uvmon_model.sv", ROOT / "benches" / "model_delay_tb.sv"]
 
-# Falling trips: code, search bounds (V) and resolution (V). The bounds leave 50 mV of systematic
+# Falling trips: code, search bounds (V) and resolution (V). The bounds leave 100 mV of systematic
 # offset either way. The trip at code 16 sets every overdrive, so it is found to 0.1 mV.
-FALLING = {16: (0.90, 1.00, 0.1e-3), 0: (0.94, 1.04, 0.2e-3), 31: (0.86, 0.96, 0.2e-3)}
+FALLING = {16: (0.85, 1.05, 0.1e-3), 0: (0.89, 1.09, 0.2e-3), 31: (0.81, 1.01, 0.2e-3)}
 RISING_SPAN = 0.040
 
 

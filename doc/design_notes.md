@@ -138,6 +138,29 @@ costs tail headroom or supply current, so the row stays missed and is recorded.
   read high and the rising trip low. Each level is now reached by a 1 us ramp and then held for 3 us,
   and ss_cold reads 10.2 mV.
 
+## Model
+
+- **The model hung in Icarus at ss_hot and ff_hot.** A decision due less than half a picosecond away was
+  rounded to a delay of zero by the 1 ps timescale, so the model woke at the same time with the same
+  integral and scheduled itself again. Every time that the model schedules is now rounded up onto the
+  1 ps grid, and an event that is due and not taken stops the run.
+- **A straight trip line missed codes 0 and 31 by 1.7 mV.** The tree's steps are not all equal (2.70 mV
+  a code from 0 to 16 and 2.48 mV from 16 to 31 at tt). The falling trip now carries a bow through the
+  trips at codes 0, 16 and 31 (`signoff sim signoff/uvmon.toml model --corner tt` on commit 8c55d81).
+- **The fit is exact for the bench's edge.** A plain t0 + k/(v_od + v_knee) fitted to the measured
+  delays put the model 0.3 to 0.45 ns long, because the rail takes 1 ns to cross the trip. The fit now
+  computes what the model integrates over that edge, so it passes through its three points exactly.
+
+## Preamp gain and the delay law
+
+The delay follows the decision stage, and the preamp's gain moves it little. With the bleed tied off
+(the bleed gates on their own sources, on a scratch copy) the preamp's gain fell from 2.04 to 0.99 at
+tt, but the delay at 10 mV rose only from 17.7 to 18.2 ns and at 5 mV from 24.5 to 26.4 ns, and the
+fitted knee fell from 5.5 to 4.2 mV (`signoff sim ... preamp delay model --corner tt`). A slip in the
+bleed's wiring moves the trip instead, because the bleed carries four fifths of each side's current.
+One bleed finger drained to the wrong output moved the falling trip at code 16 by 40 to 53 mV, and that is
+the planted fault `preamp_bleed_via` of the model's untrimmed-trip row.
+
 ## Open points
 
 - The 20 trimmed mismatch samples of row `mismatch` lie within 0.9500 to 0.9525 V at tt, with 0.69 mV
