@@ -13,10 +13,6 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plot  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from model_fit import model_delay  # noqa: E402
 
@@ -32,7 +28,15 @@ def printed(path):
     return values
 
 
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def delay_plot(folder, target):
+    plot = pyplot()
     figure, axes = plot.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         log = Path(folder) / "spec" / "model" / corner / "command.log"
@@ -75,18 +79,26 @@ def sample_figures(folder, bench, names):
     return values, failed
 
 
+def statistics(data):
+    """Least, greatest, mean and sample sigma."""
+    if len(data) < 2:
+        raise SystemExit(f"{len(data)} values are too few for a sigma")
+    mean = sum(data) / len(data)
+    sigma = (sum((value - mean) ** 2 for value in data) / (len(data) - 1)) ** 0.5
+    return min(data), max(data), mean, sigma
+
+
 def summary(folder):
     for bench, names in (("threshold", ["vth_fall_v", "code"]), ("model", ["vth_code16_v", "hysteresis_mv"])):
         values, failed = sample_figures(folder, bench, names)
         print(f"{bench}: {len(values[names[0]])} samples with figures, {len(failed)} without: {' '.join(failed)}")
         for name in names:
-            data = values[name]
-            mean = sum(data) / len(data)
-            sigma = (sum((value - mean) ** 2 for value in data) / (len(data) - 1)) ** 0.5
-            print(f"  {name}: {min(data):.6g} to {max(data):.6g}, mean {mean:.6g}, sigma {sigma:.4g}")
+            least, greatest, mean, sigma = statistics(values[name])
+            print(f"  {name}: {least:.6g} to {greatest:.6g}, mean {mean:.6g}, sigma {sigma:.4g}")
 
 
 def mismatch_plot(folder, target):
+    plot = pyplot()
     model, _ = sample_figures(folder, "model", ["vth_code16_v", "hysteresis_mv"])
     threshold, _ = sample_figures(folder, "threshold", ["vth_fall_v"])
     figure, axes = plot.subplots(1, 3, figsize=(9, 2.8))

@@ -158,7 +158,7 @@ The delay follows the decision stage, and the preamp's gain moves it little. Wit
 tt, but the delay at 10 mV rose only from 17.7 to 18.2 ns and at 5 mV from 24.5 to 26.4 ns, and the
 fitted knee fell from 5.5 to 4.2 mV (`signoff sim ... preamp delay model --corner tt`). A slip in the
 bleed's wiring moves the trip instead, because the bleed carries four fifths of each side's current.
-One bleed finger drained to the wrong output moved the falling trip at code 16 by 40 to 53 mV, and that is
+One bleed finger drained to the wrong output moved the falling trip at code 16 by 40 to 53 mV. That is
 the planted fault `preamp_bleed_via` of the model's untrimmed-trip row.
 
 ## Open points
