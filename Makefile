@@ -10,7 +10,6 @@ DRAWN := uvmon_buffer uvmon_preamp uvmon_decision
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= 8
-comma := ,
 
 .PHONY: all fsm rtl-check layout layout-images test monitor check crossings cpu-times model-params mismatch clean
 
@@ -78,11 +77,9 @@ cpu-times: fsm layout
 
 # MODEL PARAMETERS AT THE FOUR CORNERS
 # The fsm bench reads the typical set. Each file is copied from the run folder of the model bench.
-MODEL_CORNERS := tt ss_cold ss_hot ff_hot
-
 model-params: fsm layout
-	signoff sim signoff/uvmon.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 -j 4 --out build/model
-	for corner in $(MODEL_CORNERS); do \
+	signoff sim signoff/uvmon.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/model
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	  { echo "# Written by make model-params from the model bench at $$corner (signoff sim, extracted core)."; \
 	    cat build/model/spec/model/$$corner/uvmon_model_$$corner.params; } > model/uvmon_model_$$corner.params; \
 	done

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from run_deck import BenchError, environment  # noqa: E402
+from run_deck import BenchError, compile_icarus, environment  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "uvmon_trim.sv", ROOT / "model" / "uvmon_model.sv", ROOT / "benches" / "fsm_tb.sv"]
 TYPICAL = ROOT / "model" / "uvmon_model_tt.params"
@@ -148,19 +148,36 @@ ERRORS_LINE = re.compile(r"^errors (\d+)$")
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$")
 
 
-def parse_run(text, searches):
-    run = Run([], None, None)
+def testbench_lines(text):
+    """The lines of a testbench's output before its end of run, and its count of error lines.
+
+    The finish line of vvp may follow the end. Any other line after it, or a run with no end, raises.
+    """
+    lines = []
     error_lines = 0
     ended = False
     for line in text.splitlines():
         line = line.strip()
-        if not line:
+        if not line or FINISH_LINE.match(line):
             continue
-        if ended and not FINISH_LINE.match(line):
+        if ended:
             raise BenchError(f"output after the end of the run: {line}")
         if line.startswith("error at "):
             error_lines += 1
-        elif match := SEARCH_LINE.match(line):
+        elif line == "end of run":
+            ended = True
+        else:
+            lines.append(line)
+    if not ended:
+        raise BenchError("the run did not reach its end")
+    return lines, error_lines
+
+
+def parse_run(text, searches):
+    run = Run([], None, None)
+    lines, error_lines = testbench_lines(text)
+    for line in lines:
+        if match := SEARCH_LINE.match(line):
             if int(match[1]) != len(run.searches) + 1:
                 raise BenchError(f"search {match[1]} is out of order")
             run.searches.append(tuple(int(field) for field in match.groups()[1:]))
@@ -172,12 +189,8 @@ def parse_run(text, searches):
             if run.errors is not None:
                 raise BenchError("two errors lines")
             run.errors = int(match[1])
-        elif line == "end of run":
-            ended = True
-        elif not FINISH_LINE.match(line):
+        else:
             raise BenchError(f"unexpected output: {line}")
-    if not ended:
-        raise BenchError("the run did not reach its end")
     if run.best_code is None or run.errors is None:
         raise BenchError("the run printed no best_code or no errors")
     if len(run.searches) != searches:
@@ -222,15 +235,6 @@ def tally(verdicts):
 
 # SIMULATION
 
-def compile_bench(folder):
-    program = folder / "fsm_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-o", str(program), *map(str, SOURCES)]
-    built = subprocess.run(command, capture_output=True, text=True)
-    if built.returncode != 0 or (built.stdout + built.stderr).strip():
-        raise BenchError(f"iverilog failed on the fsm bench: {(built.stdout + built.stderr).strip()}")
-    return program
-
-
 def simulate(program, case, values, index, folder):
     parameters = folder / f"fsm_{case.name}.params"
     write_parameters(parameters, values)
@@ -252,7 +256,7 @@ def main():
         if not source.is_file():
             raise BenchError(f"{source} is missing")
     typical = read_parameters(TYPICAL.read_text())
-    program = compile_bench(folder)
+    program = compile_icarus(SOURCES, folder / "fsm_tb.vvp")
 
     verdicts = []
     for index, case in enumerate(cases(typical)):

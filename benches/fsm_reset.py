@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from fsm import (RAIL, TYPICAL, best_code, half_step, placed, read_parameters,  # noqa: E402
-                 write_parameters)
-from run_deck import BenchError, environment  # noqa: E402
+                 testbench_lines, write_parameters)
+from run_deck import BenchError, compile_icarus, environment  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "uvmon_trim.sv", ROOT / "model" / "uvmon_model.sv", ROOT / "benches" / "fsm_reset_tb.sv"]
 RESETS = 8
@@ -18,31 +18,18 @@ LEAST_SAMPLES = 20000   # the resets and searches take about 100 us at one sampl
 SHOWN_FAILURES = 30
 
 COUNT_LINE = re.compile(r"^(samples|resets|failures) (\d+)$")
-FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$")
 
 
 def parse_run(text):
     counts = {}
-    failure_lines = 0
-    ended = False
-    for line in text.splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        if ended and not FINISH_LINE.match(line):
-            raise BenchError(f"output after the end of the run: {line}")
-        if line.startswith("error at "):
-            failure_lines += 1
-        elif match := COUNT_LINE.match(line):
+    lines, failure_lines = testbench_lines(text)
+    for line in lines:
+        if match := COUNT_LINE.match(line):
             if match[1] in counts:
                 raise BenchError(f"two {match[1]} lines")
             counts[match[1]] = int(match[2])
-        elif line == "end of run":
-            ended = True
-        elif not FINISH_LINE.match(line):
+        else:
             raise BenchError(f"unexpected output: {line}")
-    if not ended:
-        raise BenchError("the run did not reach its end")
     if missing := [name for name in ("samples", "resets", "failures") if name not in counts]:
         raise BenchError(f"the run printed no {', '.join(missing)}")
     if counts["resets"] != RESETS:
@@ -73,11 +60,7 @@ def main():
     parameters = folder / "fsm_reset.params"
     write_parameters(parameters, code_0_check(read_parameters(TYPICAL.read_text())))
 
-    program = folder / "fsm_reset_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-o", str(program), *map(str, SOURCES)]
-    built = subprocess.run(command, capture_output=True, text=True)
-    if built.returncode != 0 or (built.stdout + built.stderr).strip():
-        raise BenchError(f"iverilog failed on the reset bench: {(built.stdout + built.stderr).strip()}")
+    program = compile_icarus(SOURCES, folder / "fsm_reset_tb.vvp")
 
     done = subprocess.run(["vvp", "-n", str(program), f"+uvmon_params={parameters}"], cwd=folder,
                           capture_output=True, text=True)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model_fit import FIT_OVERDRIVES, fit_delay, fit_trips, model_delay  # noqa: E402
-from run_deck import ROOT, BenchError, environment, figures, render, run  # noqa: E402
+from run_deck import ROOT, BenchError, compile_icarus, environment, figures, render, run  # noqa: E402
 
 CHECK_OVERDRIVE = 0.010   # never used in the fit
 WAKE_NS = 500             # blanking after en, the longest that bench enable reads; not fitted
@@ -40,11 +40,7 @@ def write_parameters(path, values):
 
 def model_delays(parameters, overdrives, folder):
     """Delay of the model in Icarus at each overdrive (ns)."""
-    program = folder / "model_delay_tb.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, MODEL_SOURCES)],
-                           capture_output=True, text=True)
-    if built.returncode != 0 or built.stderr.strip():
-        raise BenchError(f"iverilog failed on the model: {(built.stdout + built.stderr).strip()}")
+    program = compile_icarus(MODEL_SOURCES, folder / "model_delay_tb.vvp")
     delays = {}
     for overdrive in overdrives:
         done = subprocess.run(["vvp", "-n", str(program), f"+uvmon_params={parameters}",

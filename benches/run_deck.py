@@ -63,6 +63,15 @@ def run(text, name, folder=None, settings=None):
     return log
 
 
+def compile_icarus(sources, program):
+    """Compiles SystemVerilog sources into program with iverilog. Any message raises BenchError."""
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-o", str(program), *map(str, sources)]
+    built = subprocess.run(command, capture_output=True, text=True)
+    if built.returncode != 0 or (built.stdout + built.stderr).strip():
+        raise BenchError(f"iverilog failed on {Path(program).stem}: {(built.stdout + built.stderr).strip()}")
+    return program
+
+
 def figures(log, names):
     """The last value printed under each name. A name that is missing or not a number raises BenchError."""
     found = {}
