@@ -27,7 +27,8 @@ FSM goes through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is `d
 ```
 
 The decision stage steers a small current back onto the preamp output that holds its state, which
-sets the hysteresis, and holds `uv` at 1 for about 0.4 us after `en` rises while the preamp settles.
+sets the hysteresis, and holds `uv` at 1 for 0.36 to 0.50 us after `en` rises while the preamp settles
+(bench `enable`, E run below).
 
 ## Results
 

@@ -2,7 +2,7 @@
 
 elv-rail-monitor is an undervoltage monitor for a 1.0 V buck rail, built as a trimmed hard macro on
 SKY130. It raises `uv` when the rail falls through 0.950 V and releases it when the rail rises again
-past a hysteresis of about 14 mV. A res_high_po divider with a 5-bit transmission-gate trim tree feeds a
+past a hysteresis of 10.2 to 18.4 mV (see Results). A res_high_po divider with a 5-bit transmission-gate trim tree feeds a
 limited-swing PMOS preamp and a decision stage with hysteresis and preset. A successive-approximation
 FSM sets the trim code in production with the rail held at 0.950 V.
 
@@ -10,7 +10,7 @@ FSM sets the trim code in production with the rail held at 0.950 V.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| rail | analog in | rail | monitored rail, about 20 uA into the divider |
+| rail | analog in | rail | monitored rail, with the divider's current (see Supply current) |
 | vref | analog in | vdd | 0.6 V reference |
 | ibias | bias | vdd | 10 uA drawn out of the pin by an external sink, which sets the PMOS reference |
 | en | digital in | vdd | 1 enables, 0 turns the currents off and forces `uv` to 1 |
@@ -45,6 +45,7 @@ The trim FSM (`rtl/uvmon_trim.sv`) is a separate standard-cell block that drives
 | Trim clock | | 10 | | MHz |
 
 `en` must stay low until the supply is within its range, and `uv` is valid 0.5 us after `en` rises.
+`uv` is held at 1 for 0.36 to 0.50 us after `en` rises (bench `enable`, extracted, CI run).
 
 ## Results
 
@@ -161,14 +162,14 @@ takes 21.9, 20.2, 27.9 and 28.2 ns.
 |---|---|---|---|
 | Supply current, enabled, bias branch included, divider excluded, tt | 57.4 | uA | extracted, CI run |
 | The same at ss_cold, ss_hot and ff_hot | 55.2, 57.7, 59.7 | uA | schematic, `signoff sim ... supply --schematic` on commit 1e70e4d |
-| Rail current into the divider, tt | 20.2 | uA | bench `divider_tap`, `signoff run` on commit d4a2fb3 |
+| Rail current into the divider, tt | 20.2 | uA | bench `divider_tap`, divider schematic, CI run |
 
 The limit is 70 uA at tt.
 
 ## Trim
 
 The FSM waits 32 cycles after the `start` edge with `preset` high, so that the bias and the preamp
-settle (and the wake-up blanking of about 0.4 us ends). It then tests the bits from 4 down to 0. Each
+settle and the wake-up blanking ends. It then tests the bits from 4 down to 0. Each
 trial presets the decision stage to rail-good for 2 cycles, releases it and samples `uv` 18 cycles
 later, through two flops. A bit is kept when `uv` is 1, because the rail at 0.950 V is then below the
 falling trip of that code. If every bit is dropped, a last trial at code 0 sets `range_error` when

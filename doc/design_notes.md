@@ -151,6 +151,21 @@ costs tail headroom or supply current, so the row stays missed and is recorded.
   delays put the model 0.3 to 0.45 ns long, because the rail takes 1 ns to cross the trip. The fit now
   computes what the model integrates over that edge, so it passes through its three points exactly.
 
+- **The model bench lost the trip under a preamp offset.** Its trip searches spanned 50 mV either
+  side of 0.950 V, and with the planted bleed fault the trip at code 16 moved 51 to 53 mV at ss_hot and
+  ff_hot, so the bench failed instead of reporting the moved trip, and the fault went uncaught (CI run
+  of commit 33e39d3). The searches now span 100 mV either side, at the cost of one trial each.
+
+## Logic benches and flow
+
+- **Icarus 13 traps in the testbenches.** `$isunknown` of some concatenations of known bits returned 1,
+  a `case` over a string printed VVP ERROR while vvp still exited with 0, and `.size()` of a queue
+  declared in an automatic task crashed vvp. The testbenches use a reduction XOR for unknown values and
+  module-level queues, and the scripts refuse any output line that they do not expect.
+- **The flow's final report stalled.** Saving the layout images through the offscreen GUI once took 13
+  minutes of system time. `flow/skip_images.tcl` makes the final report skip the images, and the bench
+  stops before the GDS merge, because no result uses either.
+
 ## Preamp gain and the delay law
 
 The delay follows the decision stage, and the preamp's gain moves it little. With the bleed tied off
