@@ -62,8 +62,8 @@ check: fsm rtl-check test layout
 	for block in $(DRAWN); do cat build/signoff/$$block.log; done; exit $$status
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
-CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ff_cold,ss_cold_low_rc,ss_hot_low_rc,ff_hot_high_rc
-CROSSING_BENCHES := divider_tap preamp decision delay hysteresis enable
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ff_cold,ss_cold_low_rc,ss_hot_high_rc,ff_hot_high_rc
+CROSSING_BENCHES := divider_tap preamp decision delay hysteresis enable supply_step
 
 crossings: fsm layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings

@@ -5,7 +5,8 @@ vsupply vdd 0 {vdd}
 vdecision vdd_decision 0 {vdd}
 
 * BIAS
-ibias ibias 0 10u
+.param ibias_a = 10u
+ibias ibias 0 {ibias_a}
 xbias ibias en pbias nbias vdd 0 uvmon_bias
 
 * CONTROLS

@@ -11,7 +11,7 @@ uvmon delay at 10 mV overdrive
 .include ../cells/uvmon_decision.spice
 .include ../cells/uvmon_buffer.spice
 .include ../cells/uvmon.spice
-.save v(uv) v(vdd) v(rail)
+.save v(uv) v(vdd) v(rail) v(vref) v(xdut.tap) v(xdut.outp) v(xdut.outn) v(xdut.cmp)
 
 * FALLING TRIP AT CODE 16
 .control
@@ -40,6 +40,28 @@ if trip_ok gt 0
   meas tran delay_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
   let tpd_ns = delay_s*1e9
   set delay_s_tpd = "$&tpd_ns"
+
+  * SPLIT OF THE DELAY
+  * tap: from the rail's middle to the tap's own middle, between its values just before the edge and
+  * at the end; preamp: from there to the crossing of the preamp's outputs; decision: from there to
+  * the decision stage's output at half the supply; buffer: from there to uv at half the supply.
+  meas tran tap_start find v(xdut.tap) at=199n
+  meas tran tap_end find v(xdut.tap) at=1.2u
+  let tap_middle = (tap_start + tap_end)/2
+  let preamp_input = v(xdut.outp) - v(xdut.outn)
+  meas tran split_tap_s trig v(rail) val=$&delay_middle fall=1 targ v(xdut.tap) val=$&tap_middle fall=1
+  meas tran split_tap_abs when v(xdut.tap)=$&tap_middle fall=1
+  meas tran split_cross_abs when preamp_input=0 fall=1 from=200n
+  meas tran split_cmp_abs when v(xdut.cmp)=$&delay_half rise=1 from=200n
+  meas tran split_uv_abs when v(uv)=$&delay_half rise=1 from=200n
+  let split_tap_ns = split_tap_s*1e9
+  let split_preamp_ns = (split_cross_abs - split_tap_abs)*1e9
+  let split_decision_ns = (split_cmp_abs - split_cross_abs)*1e9
+  let split_buffer_ns = (split_uv_abs - split_cmp_abs)*1e9
+  set delay_s_split_tap = "$&split_tap_ns"
+  set delay_s_split_preamp = "$&split_preamp_ns"
+  set delay_s_split_decision = "$&split_decision_ns"
+  set delay_s_split_buffer = "$&split_buffer_ns"
   destroy all
 
   let delay_middle = (1.10 + delay_low)/2
@@ -54,6 +76,10 @@ if trip_ok gt 0
   echo "vth_fall_v = $&trip_v"
   echo "tpd_ns = $delay_s_tpd"
   echo "tpd_high_ns = $delay_s_high"
+  echo "tap_ns = $delay_s_split_tap"
+  echo "preamp_ns = $delay_s_split_preamp"
+  echo "decision_ns = $delay_s_split_decision"
+  echo "buffer_ns = $delay_s_split_buffer"
 end
 .endc
 .end

@@ -5,23 +5,25 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * RAIL
-* A 10 mV fall at 20 ns (code 16), 200 ns (code 0) and 380 ns (code 31).
+* A 10 mV fall at 20 ns (code 16), 400 ns (code 0) and 860 ns (code 31). Each code is set 300 ns
+* before its step, because the tap's capacitors recharge through the mux after a code change.
 vrail railsource 0 pwl(0 0.957 20n 0.957 21n 0.947 100n 0.947 101n 0.957
-+ 200n 0.957 201n 0.947 280n 0.947 281n 0.957 380n 0.957 381n 0.947 460n 0.947 461n 0.957)
++ 400n 0.957 401n 0.947 480n 0.947 481n 0.957 860n 0.957 861n 0.947 940n 0.947 941n 0.957)
 rrail railsource rail 10
 
 * TRIM CODE
-* Codes 16, 0 and 31 for the steps, then from 600 ns codes 0 to 31 for 150 ns each.
-vstep0 trimsource0 count0 pwl(0 0 280n 0 281n {vdd} 560n {vdd} 561n 0)
-vstep1 trimsource1 count1 pwl(0 0 280n 0 281n {vdd} 560n {vdd} 561n 0)
-vstep2 trimsource2 count2 pwl(0 0 280n 0 281n {vdd} 560n {vdd} 561n 0)
-vstep3 trimsource3 count3 pwl(0 0 280n 0 281n {vdd} 560n {vdd} 561n 0)
-vstep4 trimsource4 count4 pwl(0 {vdd} 100n {vdd} 101n 0 280n 0 281n {vdd} 560n {vdd} 561n 0)
-vcount0 count0 0 pulse(0 {vdd} 750n 1n 1n 149n 300n)
-vcount1 count1 0 pulse(0 {vdd} 900n 1n 1n 299n 600n)
-vcount2 count2 0 pulse(0 {vdd} 1200n 1n 1n 599n 1200n)
-vcount3 count3 0 pulse(0 {vdd} 1800n 1n 1n 1199n 2400n)
-vcount4 count4 0 pulse(0 {vdd} 3000n 1n 1n 2399n 4800n)
+* Codes 16, 0 and 31 for the steps, then from 1080 ns codes 0 to 31 for 300 ns each, because after
+* a code change the tap's capacitors settle through the mux with up to 48 ns at ss_cold.
+vstep0 trimsource0 count0 pwl(0 0 560n 0 561n {vdd} 1040n {vdd} 1041n 0)
+vstep1 trimsource1 count1 pwl(0 0 560n 0 561n {vdd} 1040n {vdd} 1041n 0)
+vstep2 trimsource2 count2 pwl(0 0 560n 0 561n {vdd} 1040n {vdd} 1041n 0)
+vstep3 trimsource3 count3 pwl(0 0 560n 0 561n {vdd} 1040n {vdd} 1041n 0)
+vstep4 trimsource4 count4 pwl(0 {vdd} 100n {vdd} 101n 0 560n 0 561n {vdd} 1040n {vdd} 1041n 0)
+vcount0 count0 0 pulse(0 {vdd} 1380n 1n 1n 299n 600n)
+vcount1 count1 0 pulse(0 {vdd} 1680n 1n 1n 599n 1200n)
+vcount2 count2 0 pulse(0 {vdd} 2280n 1n 1n 1199n 2400n)
+vcount3 count3 0 pulse(0 {vdd} 3480n 1n 1n 2399n 4800n)
+vcount4 count4 0 pulse(0 {vdd} 5880n 1n 1n 4799n 9600n)
 rtrim0 trimsource0 trimgate0 1k
 rtrim1 trimsource1 trimgate1 1k
 rtrim2 trimsource2 trimgate2 1k
@@ -59,11 +61,11 @@ save v(tap) v(rail) i(vrail) v(xdut.fine0) v(xdut.fine16) v(xdut.fine31)
 * SETTLING
 * Settling times run from the middle of the rail edge until the tap stays within
 * 37 %, 10 % or 5 % of the step. The time constant is the 10 % time over ln 10.
-tran 0.05n 460n 0 0.25n
+tran 0.05n 940n 0 0.25n
 let edges = vector(3)
 let edges[0] = 20.5n
-let edges[1] = 200.5n
-let edges[2] = 380.5n
+let edges[1] = 400.5n
+let edges[2] = 860.5n
 let settle37 = vector(3)
 let settle10 = vector(3)
 let settle5 = vector(3)
@@ -101,11 +103,11 @@ print tau_tap_ns settle_37_ns settle_10_ns settle_5_ns overshoot_pct idiv_ua
 print tau_c0_ns settle_5_c0_ns overshoot_c0_pct tau_c31_ns settle_5_c31_ns overshoot_c31_pct
 
 * RATIO OF EVERY CODE
-tran 1n 5.4u 0 4n
+tran 1n 10.68u 0 4n
 let ratio = vector(32)
 let code = 0
 while code < 32
-  let sample = 745n + code * 150n
+  let sample = 1375n + code * 300n
   meas tran tap_code find v(tap) at=$&sample
   meas tran rail_code find v(rail) at=$&sample
   let ratio[code] = tap_code / rail_code
@@ -129,11 +131,11 @@ let step_max_mv = vecmax(step)
 * MUX ERROR
 * Drop from the selected fine tap to the output, referred to the rail.
 let mux = v(tap) - v(xdut.fine0)
-meas tran mux0 find mux at=745n
+meas tran mux0 find mux at=1375n
 let mux = v(tap) - v(xdut.fine16)
-meas tran mux16 find mux at=3145n
+meas tran mux16 find mux at=6175n
 let mux = v(tap) - v(xdut.fine31)
-meas tran mux31 find mux at=5395n
+meas tran mux31 find mux at=10675n
 let mux_error = vector(3)
 let mux_error[0] = abs(mux0)
 let mux_error[1] = abs(mux16)

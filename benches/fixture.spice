@@ -1,12 +1,15 @@
 * SUPPLIES
-* The bench's own logic runs from vlogic, so that vsupply carries the macro's current alone.
-vsupply vdd 0 dc {vdd}
-vlogic vdd_logic 0 dc {vdd}
+* The bench's own logic runs from vlogic, so that vsupply carries the macro's current alone. Both
+* stand on vstep, which is 0 V except in the supply-step bench.
+vsupply vdd supply_step dc {vdd}
+vlogic vdd_logic supply_step dc {vdd}
+vstep supply_step 0 dc 0 pwl(0 0 1 0)
 
 * REFERENCE AND BIAS
 vreference vref_source 0 dc 0.6
 rreference vref_source vref 1k
-ibias ibias 0 dc 10u
+.param ibias_a = 10u
+ibias ibias 0 dc {ibias_a}
 
 * RAIL
 * vrail is rewritten by the trip search; its first shape only makes the operating point.

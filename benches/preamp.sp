@@ -6,7 +6,8 @@ vpreamp vdd_preamp 0 {vdd}
 vbias vdd_bias 0 {vdd}
 
 * BIAS
-ibias ibias 0 10u
+.param ibias_a = 10u
+ibias ibias 0 {ibias_a}
 venable enable_source 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 renable enable_source enable_gate 1k
 xenable enable_gate 0 0 vdd vdd en sky130_fd_sc_hd__buf_1

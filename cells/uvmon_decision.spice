@@ -1,65 +1,85 @@
 .subckt uvmon_decision inp inn out preset en pbias vdd vss
 
 * TAIL
-xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; eight units for 20 uA
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four units for 10 uA
 xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
-* 120 um a side keeps Vsg low enough for about 0.12 V of tail headroom at ss_cold, where the preamp's
-* outputs sit at 0.68 V. Fingers share their diffusions in pairs, so each carries half a drain.
+* 60 um a side at 5 uA: its gates load the preamp's outputs, so the pair is half the last one, at the
+* same current density and so the same tail headroom. Fingers share their diffusions in pairs, so
+* each carries half a drain.
 xinp1 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinp2 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinp3 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinp4 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinp5 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinp6 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinp7 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinp8 stage inp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinn1 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinn2 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinn3 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 xinn4 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinn5 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinn6 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinn7 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
-xinn8 diode inn tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=2.175 as=2.175 pd=15.29 ps=15.29
 
 * MIRROR
-* The stage node is the only slow node, so the mirror stays short and small.
-xdiode1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode2 diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror1 stage diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror2 stage diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Short and small, because stage and diode are the stage's slow nodes.
+xdiode1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode2 diode diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror1 stage diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror2 stage diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CLAMP
+* When the rail is good, stage stops a little below diode instead of falling to ground, so the timed
+* decision starts near the balance. clampgate is two gate-source drops of a dense replica at 0.6 uA;
+* the clamp devices, as wide as the mirror, pass current from diode to stage once stage falls that far.
+xclampunit1 clampunit1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four units in series, 0.6 uA
+xclampunit2 clampunit2 pbias clampunit1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclampunit3 clampunit3 pbias clampunit2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclampunit4 clampgate pbias clampunit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclampref clampgate clampgate clampfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; narrow, so clampgate sits high
+xclampfoot clampfoot clampfoot vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half the diode
+xclamp1 diode clampgate stage vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp2 diode clampgate stage vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GAIN STAGE
-xload decide pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; one unit
-xgain decide stage vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the mirror's density, so it trips at balance
+* A second mirror compares stage with diode, so decide trips at the balance on every corner. It runs
+* at 5 uA, because decide swings furthest of the internal nodes.
+xreference reference diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two mirror devices, 5 uA
+xsource reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload decide reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 5 uA, the current that discharges decide
+xgain decide stage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the reference's size, so it trips at balance
 
 * OUTPUT
-xoutn out decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp out decide vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The first inverter's threshold sits high, so a falling decide flips it early.
+xoutn out decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp out decide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutbn outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutbp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * HYSTERESIS
-* A third of a unit is steered onto the preamp output that holds the decided state. Referred to the
-* tap it is 2 Ih/gm of the preamp pair, so the preamp's gain drops out of the hysteresis.
+* Two fifths of a unit is steered onto the preamp output that holds the decided state. Referred to
+* the tap it is 2 Ih/gm of the preamp pair, so the preamp's gain drops out of the hysteresis.
 * Both switches are driven from full-swing inverters, because a switch on the gain stage's own
 * output turned the current off part-way through a decision and read 2 mV less at ff_cold.
-xhysteresis1 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; three units in series
+xhysteresis1 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; two strings of five units
 xhysteresis2 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis3 steer pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis3 hold3 pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis4 hold4 pbias hold3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis5 steer pbias hold4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis6 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis7 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis8 hold3 pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis9 hold4 pbias hold3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis10 steer pbias hold4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsteergood inp out steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteerbad inn outb steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PRESET
-xpreset stage preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sinks the whole tail
+* preset joins stage to diode and pulls decide up, so the flag reads rail-good at once and the
+* released stage starts from its balance. Pulling stage to ground instead also took diode down
+* through the clamp, and stage then overtook diode on release, latching rail-bad near the trip.
+xpresetbn presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpresetbp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset stage preset diode vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpresetup decide presetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; outruns xgain with stage a little above diode
 
 * WAKE-UP BLANKING
 * After en rises, the preamp's tail kicks the tap and its outputs take about 0.4 us to settle, which

@@ -70,7 +70,7 @@ def command_bench(arguments, circuit, vdd=1.8, temp=27):
     return done.returncode, done.stdout + done.stderr
 
 
-def plain_deck(name, circuit):
+def plain_deck(name, circuit, vdd=1.8):
     """Runs a plain bench deck as signoff would, with the stand-in as the monitor or its blocks. Gives the log."""
     place = folder()
     text = (ROOT / "benches" / name).read_text()
@@ -80,7 +80,7 @@ def plain_deck(name, circuit):
     text = text.replace(".include ../cells/uvmon.spice", f".include {place / 'stand_in.spice'}")
     title, body = text.split("\n", 1)
     (place / "stand_in.spice").write_text(circuit)
-    deck = f"{title}\n{MODELS}.temp 27\n.param vdd=1.8\n{cells}{body}"
+    deck = f"{title}\n{MODELS}.temp 27\n.param vdd={vdd}\n{cells}{body}"
     return run_deck.run(deck, Path(name).stem, place, {"SPICE_USERINIT_DIR": str(place)})
 
 
@@ -163,6 +163,80 @@ def delay_of_a_20_ns_pole():
 def delay_of_a_40_ns_pole():
     values = run_deck.figures(plain_deck("delay.sp", stand_in(ideal_tau="40n")), ["tpd_ns"])
     near(values["tpd_ns"], 40*math.log(2) + 0.33, 0.5)
+
+
+@test
+def delay_split_behind_three_poles():
+    # Preamp pole 2 ns: outp - outn starts at +50 mV, follows the 1 ns edge to -10 mV and crosses 0
+    # 4.104 ns after the edge begins, 3.604 ns after the rail's middle. The decision takes 20 ns ln 2,
+    # and a 3 ns pole behind it moves uv's half-supply crossing by the amount solved below.
+    values = run_deck.figures(plain_deck("delay.sp", stand_in(ideal_preamp_tau="2n", ideal_buffer_tau="3n")),
+                              ["tpd_ns", "tap_ns", "preamp_ns", "decision_ns", "buffer_ns"])
+    tau, pole = 20.0, 3.0
+    low, high = 0.0, 100.0
+    for _ in range(60):
+        middle = (low + high)/2
+        level = 1 - (tau*math.exp(-middle/tau) - pole*math.exp(-middle/pole))/(tau - pole)
+        low, high = (middle, high) if level < 0.5 else (low, middle)
+    near(values["tap_ns"], 0.0, 0.1)
+    near(values["preamp_ns"], 3.604, 0.15)
+    near(values["decision_ns"], tau*math.log(2), 0.3)
+    near(values["buffer_ns"], low - tau*math.log(2), 0.2)
+    near(values["tap_ns"] + values["preamp_ns"] + values["decision_ns"] + values["buffer_ns"], values["tpd_ns"], 0.05)
+
+
+# SUPPLY STEPS
+# A trip that moves by ideal_supply_coeff times the supply's step: 0.06 moves it 6 mV on a 100 mV step,
+# past the 5 mV margin, and 0.035 moves it 3.5 mV. A falling supply raises the trips when the coefficient
+# is negative, which flips the rail-good case, and a rising one flips the rail-bad case.
+
+@test
+def supply_steps_without_a_flip():
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in()), ["cases", "flips", "tap_kick_mv"])
+    assert values["cases"] == 4 and values["flips"] == 0, values
+    near(values["tap_kick_mv"], 0.0, 0.05)
+
+
+@test
+def supply_steps_flip_both_cases_at_1_8_v():
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in(ideal_supply_coeff=-0.06)),
+                              ["cases", "flips", "flips_rail_good", "flips_rail_bad"])
+    assert values["cases"] == 4 and values["flips_rail_good"] == 1 and values["flips_rail_bad"] == 1, values
+    assert values["flips"] == 2, values
+
+
+@test
+def supply_steps_below_the_margin():
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in(ideal_supply_coeff=-0.035)), ["flips"])
+    assert values["flips"] == 0, values
+
+
+@test
+def supply_steps_up_from_1_62_v_and_down_from_1_98_v():
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in(ideal_supply_coeff=-0.06), vdd=1.62),
+                              ["cases", "flips_rail_good", "flips_rail_bad"])
+    assert values["cases"] == 2 and values["flips_rail_good"] == 0 and values["flips_rail_bad"] == 1, values
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in(ideal_supply_coeff=-0.06), vdd=1.98),
+                              ["cases", "flips_rail_good", "flips_rail_bad"])
+    assert values["cases"] == 2 and values["flips_rail_good"] == 1 and values["flips_rail_bad"] == 0, values
+
+
+@test
+def preset_released_inside_the_band():
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in()), ["preset_errors"])
+    assert values["preset_errors"] == 0, values
+
+
+@test
+def preset_that_leaves_rail_bad_inside_the_band():
+    # Forced to rail-bad, the released state holds 1 mV above the falling trip, inside the band.
+    values = run_deck.figures(plain_deck("supply_step.sp", stand_in(ideal_preset_state=1)), ["preset_errors"])
+    assert values["preset_errors"] == 1, values
+
+
+@test
+def supply_steps_fail_on_a_stuck_flag():
+    fails(plain_deck, "supply_step.sp", stand_in(ideal_fall0=-1))
 
 
 # SUPPLY

@@ -33,7 +33,8 @@ SWITCH_REASONS = [
 COMPENSATION = [
     ("low", "rail", "fine8", 9.0, "lower half of the fine string"),
     ("high", "rail", "fine24", 9.0, "upper half of the fine string"),
-    ("tap", "rail", "tap", 6.6, "1.68 x the 53 fF on the tap"),
+    ("tap", "rail", "tap", 17.0, "1.68 x the floor capacitor and the 53 fF on the tap"),
+    ("floor", "tap", "vss", 12.0, "holds the tap against the preamp pair's gates when the supply steps"),
 ]
 
 # WIRE ESTIMATES IN FF

@@ -91,6 +91,33 @@ The stretch row asks 15 ns at every corner. The rebuilt stage gives 13.3 (tt), 1
 The hot corners are limited by the gain stage's single bias unit charging `decide`, and a larger unit
 costs tail headroom or supply current, so the row stays missed and is recorded.
 
+### A fast preamp again
+
+On the extracted core the preamp took 5.7 to 8.9 ns of the delay and the decision stage 10.8 to
+16.2 ns, because the 120 um decision pair and its wiring loaded the preamp's outputs and its drains
+were the slow `stage` and `diode` nodes. The chain was rebuilt around a small decision stage: a 60 um
+pair at 10 uA, a clamp that keeps `stage` near `diode` while the rail is good, and a gain stage that
+compares `stage` with `diode` through a second mirror. The preamp's tail went to 30 uA. Figures
+below are from `signoff sim signoff/uvmon.toml delay decision preamp supply --schematic` on scratch
+copies that carried wire estimates of 30 fF on each preamp output, 12 fF on `stage` and `diode` and
+6 fF on `decide`, in the order tt, ss_cold, ss_hot and ff_hot.
+
+10. A 45 um pair with the gain stage at 2.5 uA gave 11.0, 9.8, 15.3 and 13.8 ns, but 0.950 of the
+    saturated tail current at ss_cold, so no margin at 11 uA of bias.
+11. A 60 um pair gave 0.964 of tail current and 11.8, 10.4, 16.3 and 14.8 ns.
+12. Preamp loads of W 6 um lowered the common mode and gave 0.968, but the preamp's gain fell to
+    1.47 at ff_hot. Undone.
+13. A denser clamp reference or twice the clamp width left the delay within 0.3 ns. Without the
+    clamp ss_hot took 18.6 ns against 12.7 ns, because `stage` started from ground.
+14. The gain stage at 5 uA instead of 2.5 uA took 2.4 ns off the decision stage at ss_hot (12.7 ns)
+    for 3.6 uA of supply current (59.8 uA at tt).
+15. A low-threshold pair (pfet_01v8_lvt, L 0.35 um) held its tail in saturation even at 11 uA, but at
+    ff_hot its trip moved up by 10 mV and the delay rose to 22 ns. Undone.
+16. The kept chain combines 11 and 14 with preamp loads of W 5 um and the denser clamp reference:
+    10.2, 8.9, 13.5 and 12.5 ns, 60.5 uA at tt, and 0.972 of tail current at ss_cold (0.9645 at
+    11 uA). Its split at ss_hot is 0.1 ns in the tap, 5.6 ns in the preamp, 7.5 ns in the decision
+    stage and 0.4 ns in the buffer.
+
 ## Layout
 
 - **Ideal wire loads do not match in LVS.** The schematics' wire estimates were removed from each
