@@ -6,7 +6,9 @@ start-up at the worst corner with real loads, the logic's sequences, and the CPU
 Each row below is a fault that was shown with numbers, what was done about it, and the bench or row that
 covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one, R12 to R15 in a
 review of the first complete schematics, which ran more cases with ``signoff sim``, R16 in a review
-of the rebuilt decision stage before it was drawn, and R17 and R18 in a review of the trim FSM's RTL.
+of the rebuilt decision stage before it was drawn, R17 and R18 in a review of the trim FSM's RTL,
+R19 to R22 in a review of the signed-off tree on its extracted core, and R23 to R25 in a review of
+the fast chain's schematics before they were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +170,80 @@ of the rebuilt decision stage before it was drawn, and R17 and R18 in a review o
        asserted again when the first trial begins.
      - bench ``fsm`` (``start`` edges off the clock, ``start`` raised twice). A setup violation itself
        cannot be shown in Icarus.
+
+   * - R19
+     - Code 16 at tt, the rail 5 mV above the falling trip, ``vdd`` stepped from 1.80 to 1.70 V in 1 ns:
+       the tap is kicked by -10.2 mV and the preamp tail by -16.9 mV, and ``uv`` rises 16 ns later and
+       stays at 1 after the supply has recovered, because the rail now sits inside the hysteresis band.
+       The tap is a high-impedance node loaded by the tap-side pair's gates, while ``vref`` comes
+       through 1 kOhm.
+     - high
+     - The tap gets a capacitive divider at the string's ratio, a 12 um MIM to ``vss`` under the
+       17 um MIM from the rail, so the pair's gate charge moves the tap by a quarter as much. On the
+       schematics the kick is 2.3 to 3.2 mV at the tap and no case flips.
+     - bench ``supply_step`` (rail 5 mV above the falling trip and 5 mV below the rising trip, steps of
+       100 mV in 1 ns towards 1.8 V and back), row ``supply_step``
+
+   * - R20
+     - ``decision.sp`` with 12 uA of bias at ss_cold reads ``tail_sat`` 0.932 against 0.95, with
+       0.100 V across the tail. An external 10 uA is rarely better than 10 %.
+     - medium
+     - The macro takes 9 to 11 uA. The decision pair is half as wide at half the current, and its
+       tail keeps 0.9645 at 11 uA at ss_cold on the schematics. The bias current is the deck parameter
+       ``ibias_a``.
+     - rows ``preamp_tail_bias``, ``decision_tail_bias`` and ``hysteresis_bias`` at 9 and 11 uA, row
+       ``delay_low_bias`` at 9 uA, and the datasheet's figures at 8 and 12 uA
+
+   * - R21
+     - At ss_hot with low passives the delay at 10 mV is 26.05 ns extracted: 0.36 ns in the divider,
+       8.9 ns in the preamp, 16.2 ns in the decision stage and 0.6 ns in the buffer. The preamp's
+       outputs carried the 120 um decision pair, 189 fF of wiring and the steered hysteresis current,
+       and tying its bleed off (gain 2.04 to 0.99) moved the delay only from 17.7 to 18.2 ns.
+     - high
+     - A small decision stage (60 um pair at 10 uA, a clamp that holds ``stage`` near ``diode``, a
+       second mirror that compares them at 5 uA) and a 30 uA preamp. The delay bench prints the split
+       at every corner. The attempts are in the design notes.
+     - rows ``delay`` and ``delay_stretch``, figures ``tap_ns``, ``preamp_ns``, ``decision_ns`` and
+       ``buffer_ns`` of bench ``delay``
+
+   * - R22
+     - ``make crossings`` read at ss_hot with low passives 26.1 ns at 10 mV against 23.3 ns with high
+       ones, and a tap time constant of 1.68 against 0.38 ns, with every static figure equal.
+     - medium
+     - ss_hot takes low passives in every limits file, and ``make crossings`` runs ss_hot with high
+       passives in its place.
+     - every row at ss_hot, ``make crossings`` (crossing ``ss_hot_high_rc``)
+
+   * - R23
+     - preset released with the tap 1 to 6 mV above its falling trip latches ``uv`` at 1 at every
+       corner. In preset ``xpreset`` pulled ``stage`` to 23 mV and the clamp dragged ``diode`` to 31 mV,
+       so the second mirror's reference carried no current. On release ``xgain`` turned on before
+       ``xload`` had come back, ``decide`` dipped from 1.87 to 0.89 V, and the hysteresis held the bad
+       side. The trim search then ended on code 21 and row ``threshold`` read 0.93727 V (tt, 125 C,
+       1.98 V), with 5 of 6 mismatch samples outside row ``mismatch``.
+     - high
+     - preset joins ``stage`` to ``diode`` through a W 1 um NMOS instead of pulling ``stage`` to ground,
+       and pulls ``decide`` up through a W 1 um PMOS, so the released stage starts from its balance.
+       On the schematics every trim ends on code 16 and the thresholds lie within 0.9499 to 0.9537 V.
+     - bench ``supply_step`` (preset released 1 mV above and 1 mV below the falling trip), row
+       ``preset_in_band``, rows ``threshold``, ``mismatch`` and ``trim``
+
+   * - R24
+     - The tap's capacitors recharge through the mux after a code change, with about 38 to 48 ns at
+       ss_cold. The divider bench's sweep read each code 145 ns after its change and gave a smallest
+       step of 1.875 mV and a mux error of 0.476 mV there. After the trim FSM's largest step of
+       8 codes, 200 ns of preset leaves about 0.1 mV at the rail, inside the search's resolution.
+     - low
+     - The bench holds each code for 300 ns and sets codes 0 and 31 300 ns before their rail steps.
+       The smallest step then reads 2.41 mV at every corner.
+     - bench ``divider_tap``, rows ``divider_step``, ``divider_range_high`` and ``divider_range_low``
+
+   * - R25
+     - At ff, -40 C and 1.98 V (a crossing) 20 mismatch samples give a sigma of 7.13 mV on the
+       untrimmed falling trip, against the 5 mV of R9, with a mean 3.4 mV high. Code 31 then reaches
+       about 4.7 sigma below code 16 rather than 7. The same samples' smallest hysteresis is 9.18 mV,
+       one step of the trip search above the limit.
+     - low
+     - None yet. Every trimmed sample of row ``mismatch`` lands within 0.945 to 0.955 V at tt, and the
+       spread is recorded in the datasheet from ``make mismatch``.
+     - row ``mismatch``, ``make mismatch``, ``make crossings``

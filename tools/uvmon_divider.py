@@ -10,7 +10,7 @@ LOWER_UNITS = 11
 LOWER_GROUPS = []
 # Whole units above the shunted unit, then groups towards the rail.
 UPPER_UNITS = 6
-UPPER_GROUPS = [4, 8]
+UPPER_GROUPS = [4, 16]
 
 # UNIT RESISTOR
 UNIT_WIDTH = 1.41

@@ -4,7 +4,7 @@ A fast undervoltage monitor for a 1.0 V buck rail, built as a trimmed hard macro
 `uv` when the rail falls through 0.950 V, and a production trim of 5 bits holds that falling trip within
 1 % from 1.62 to 1.98 V and -40 to 125 C. A res_high_po divider with a transmission-gate trim tree feeds
 a limited-swing PMOS preamp, whose gain lets a decision stage with hysteresis switch quickly on a few
-millivolts at the rail. The reference (0.6 V) and the bias current (10 uA) come from outside. A
+millivolts at the rail. The reference (0.6 V) and the bias current (9 to 11 uA) come from outside. A
 successive-approximation FSM in SystemVerilog finds the trim code with the rail held at 0.950 V.
 
 The preamp, the decision stage and the buffer are drawn in Magic, and every row of the monitor runs on
@@ -120,7 +120,7 @@ PyPI and is used for plots only.
 |---|---|---|
 | rail | analog in | monitored rail, 20.2 uA into the divider at tt (bench divider_tap, E run, divider schematic) |
 | vref | analog in | 0.6 V reference |
-| ibias | bias | 10 uA drawn out of the pin by an external sink |
+| ibias | bias | 10 uA (9 to 11 uA) drawn out of the pin by an external sink |
 | en | digital in | 1 enables, 0 turns the currents off and forces `uv` to 1. It must stay low until the supply is within 1.62 to 1.98 V, and `uv` is valid 0.5 us after it rises (see Results) |
 | trim0 to trim4 | digital in | trim code, higher codes give a lower falling trip |
 | preset | digital in | 1 holds the decision stage in the rail-good state |

@@ -40,7 +40,7 @@ The trim FSM (`rtl/uvmon_trim.sv`) is a separate standard-cell block that drives
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
 | Reference vref | | 0.6 | | V |
-| Bias current ibias | | 10 | | uA |
+| Bias current ibias | 9 | 10 | 11 | uA |
 | Load on uv | | 10 fF and one standard-cell input | | |
 | Trim clock | | 10 | | MHz |
 

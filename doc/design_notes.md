@@ -23,6 +23,12 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
   load. On the real preamp and mux junctions, about 53 fF, the tap overshot a 10 mV step by 4 % at code
   16 and 8 % at code 0 at ss_hot, and code 0 took 6.1 ns to settle within 5 % (bench `divider_tap`).
   The capacitor was resized to 1.68 times 53 fF (6.6 um square), which leaves 1.1 % and 1.4 %.
+- **Code 31 out of range after the fast chain.** The new preamp and decision stage moved the
+  untrimmed trips up by about 2 mV, and code 31 tripped at 0.9153 V at ss_cold against the 0.915 V of
+  row `divider_range_low` (`signoff sim signoff/uvmon.toml ... --schematic` on commit 3404c44). The
+  groups above the fine string went from a quarter and an eighth of a unit to a quarter and a
+  sixteenth, which lowers every trip by about 3 mV and leaves 0.9122 V at code 31 and 0.9899 V at
+  code 0 at their worst corners.
 - **Recovery after a code change.** The compensation capacitors recharge through the string with about
   20 ns, so the bench holds each code for 150 ns. The trim search's 200 ns of preset covers this.
 
@@ -148,6 +154,56 @@ copies that carried wire estimates of 30 fF on each preamp output, 12 fF on `sta
   extracted netlist gave 1.05 and 0.50 ns at tt). What remains on `stage` and `diode` comes from the
   contact strips at the generator's finger pitch, whose drain area is 2.475 um2 against the 2.175 um2 of
   the schematic.
+- **Pair order with four fingers a side.** Single fingers in the order A B B A A B B A would put
+  `stage` on both end contacts, three contacts against two for `diode`, and the end dummies could
+  not share the tail. The pair is drawn as two-finger groups A B B A with shared drains, as the
+  schematic's drain areas assume, and its dummies stay shorted to the tail.
+- **Gate pads facing across the gap.** In the gain stage the NMOS pads on `diode` and `stage` sat
+  0.015 um from the PMOS pads on `reference` (poly.2), a gap that the inverters close on purpose.
+  The PMOS pair sits 0.3 um lower and the lower vdd rail moved down with it.
+- **Local interconnect into a pad row at L = 0.5 um.** At the 0.79 um pitch a strip from a contact
+  into the gate pads comes 0.145 um from the next finger's pad, under the 0.17 um rule. The mirror's
+  diode gates meet in local interconnect and reach the diode contact in first metal, and the clamp
+  gates leave from the pads above the row in second metal.
+- **Unequal drain columns in the output inverter.** Its NMOS at L = 0.3 um has its drain 0.075 um
+  further out than the PMOS, and the join across the gap left a notch in first metal (met1.2). The
+  join now covers the whole NMOS drain.
+- **Wiring of the rebuilt stage.** The mirror, the clamp and the gain stage sit in the strip right under
+  the 60 um pair, and `decide` runs on one short second-metal track. Extraction gives 9.8 fF on `stage`,
+  10.7 fF on `diode`, 4.0 fF on `decide`, 11.6 fF on `inp`, 10.5 fF on `inn`, 8.4 fF on `clampgate`, 2.8
+  fF on `reference` and 192 fF in all. About 4.2 fF of each of `stage` and `diode` is coupling to the
+  tail contacts beside them. The delay with this block extracted and the other blocks as schematics is
+  9.78 (tt), 8.32 (ss_cold), 11.55 (ss_hot) and 11.78 ns (ff_hot) in `signoff run
+  signoff/uvmon_decision.toml`.
+- **Bleed rows of five.** With five bleed fingers a side in two rows of five, neither row can split
+  evenly between outp and outn, so the two sides share a centroid at one row spacing only. The rows
+  stand 10.32 um apart (eight half pitches), with drains n p p n n on the left and p p p n n on the right.
+- **Floor gate bar on an odd row.** In a floor row with an odd number of fingers the last contact is a
+  drain, and the gate bar, ended 0.5 um past the last finger as in the twelve-finger rows, stopped
+  0.06 um short of that drain's riser (li.3). The bar now runs on to the last drain.
+- **Track short of its trunk.** The preamp's outp drains sit at the middle of the pair, and their track
+  ended before the via onto the outp trunk (via2.4a). The pair's output tracks run 0.3 um past the trunk.
+- **Pair drain strips.** The redrawn preamp, with one track a net and the pair's contacts on local
+  interconnect as in the decision stage, had 12.8 fF of wiring on outp and 13.3 fF on outn, against
+  26.9 fF on each in the last layout. Each full-height drain strip carried 2.5 fF to the tail strips on
+  either side of it. The drain contacts now stop a third of the way up from the output tracks, since a
+  saturated drain does not feel the added diffusion resistance, and the floor track runs between the
+  bleed's two output tracks. That left 9.6 fF on outp and 10.2 fF on outn (1.4 fF of it between them).
+  The delay row of the preamp's own configuration went from 7.55 to 7.54 ns at tt and from 9.30 to
+  9.19 ns at ss_hot, so the outputs' wiring is no longer a large part of the preamp's load.
+- **Floor units beside the inputs.** Six of the thirty floor units moved into the empty space beside the
+  pair, which took the preamp from 39.9 by 44.6 um to 36.0 by 44.6 um. Their first-metal strips next to
+  the input columns put 1.5 fF on inp and on inn, and the delay at ss_hot rose to 9.27 ns. The units
+  moved 0.25 um further out, the drain next to each column stops on local interconnect, and so do the
+  pair's well taps. That leaves 6.35 fF on inp and 6.5 fF on inn (6.9 and 7.0 fF with the whole floor on
+  the right) and 9.20 ns at ss_hot. The left units' tops were more than 15 um from a p-tap (LU.2), so a
+  tap column stands at the core's left edge.
+- **Cut contacts lose their end.** Erasing part of a contact strip in Magic also removes the local
+  interconnect past its end, because the contact tile carries it, and li.5 failed at each cut. The
+  script paints 0.08 um of local interconnect back over the cut end.
+- **Magic's DRC on the .mag.** A check of the preamp's .mag in Magic flagged mcon.1 and licon.1 where a
+  tap column meets the end of a rail, while the GDS that Magic writes from it is clean. signoff judges
+  the GDS, so checks while drawing should read the GDS too.
 
 ## Benches
 
