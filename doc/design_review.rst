@@ -180,7 +180,8 @@ the fast chain's schematics before they were drawn.
      - high
      - The tap gets a capacitive divider at the string's ratio, a 12 um MIM to ``vss`` under the
        17 um MIM from the rail, so the pair's gate charge moves the tap by a quarter as much. On the
-       schematics the kick is 2.3 to 3.2 mV at the tap and no case flips.
+       extracted core the kick is 2.33 to 3.25 mV at the tap at the four corners (CI run of 24076c4)
+       and 2.25 to 3.27 mV at the crossings (``make crossings``), and no case flips.
      - bench ``supply_step`` (rail 5 mV above the falling trip and 5 mV below the rising trip, steps of
        100 mV in 1 ns towards 1.8 V and back), row ``supply_step``
 
@@ -189,8 +190,8 @@ the fast chain's schematics before they were drawn.
        0.100 V across the tail. An external 10 uA is rarely better than 10 %.
      - medium
      - The macro takes 9 to 11 uA. The decision pair is half as wide at half the current, and its
-       tail keeps 0.9645 at 11 uA at ss_cold on the schematics. The bias current is the deck parameter
-       ``ibias_a``.
+       tail keeps 0.965 at 11 uA at ss_cold (CI run of 24076c4). The bias current is the deck
+       parameter ``ibias_a``.
      - rows ``preamp_tail_bias``, ``decision_tail_bias`` and ``hysteresis_bias`` at 9 and 11 uA, row
        ``delay_low_bias`` at 9 uA, and the datasheet's figures at 8 and 12 uA
 
@@ -202,7 +203,9 @@ the fast chain's schematics before they were drawn.
      - high
      - A small decision stage (60 um pair at 10 uA, a clamp that holds ``stage`` near ``diode``, a
        second mirror that compares them at 5 uA) and a 30 uA preamp. The delay bench prints the split
-       at every corner. The attempts are in the design notes.
+       at every corner. Extracted, the delay at 10 mV is 8.8 to 12.3 ns at the four corners (CI run of
+       24076c4) and 8.5 to 12.0 ns at the crossings, so the stretch row is met. The attempts are in the
+       design notes.
      - rows ``delay`` and ``delay_stretch``, figures ``tap_ns``, ``preamp_ns``, ``decision_ns`` and
        ``buffer_ns`` of bench ``delay``
 
@@ -224,7 +227,8 @@ the fast chain's schematics before they were drawn.
      - high
      - preset joins ``stage`` to ``diode`` through a W 1 um NMOS instead of pulling ``stage`` to ground,
        and pulls ``decide`` up through a W 1 um PMOS, so the released stage starts from its balance.
-       On the schematics every trim ends on code 16 and the thresholds lie within 0.9499 to 0.9537 V.
+       Extracted, the trimmed thresholds lie within 0.9496 to 0.9531 V and the FSM ends on code 15 at
+       0.9512 V at tt (CI run of 24076c4).
      - bench ``supply_step`` (preset released 1 mV above and 1 mV below the falling trip), row
        ``preset_in_band``, rows ``threshold``, ``mismatch`` and ``trim``
 
@@ -244,6 +248,8 @@ the fast chain's schematics before they were drawn.
        about 4.7 sigma below code 16 rather than 7. The same samples' smallest hysteresis is 9.18 mV,
        one step of the trip search above the limit.
      - low
-     - None yet. Every trimmed sample of row ``mismatch`` lands within 0.945 to 0.955 V at tt, and the
-       spread is recorded in the datasheet from ``make mismatch``.
+     - None yet. On the extracted core 200 samples at tt give a sigma of 9.5 mV, so codes 31 and 0
+       reach about 3.9 and 4.6 sigma, and the searches ended on codes 7 to 25 (``make mismatch`` on
+       commit 24076c4). Every trimmed sample lands within 0.9499 to 0.9526 V. A wider trim range or a
+       lower offset of the decision stage remains open.
      - row ``mismatch``, ``make mismatch``, ``make crossings``

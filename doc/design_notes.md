@@ -94,8 +94,9 @@ The stretch row asks 15 ns at every corner. The rebuilt stage gives 13.3 (tt), 1
    16.9 (ss_cold), 23.3 (ss_hot) and 22.1 ns (ff_hot) in `signoff run signoff/uvmon.toml` on commit
    d4a2fb3.
 
-The hot corners are limited by the gain stage's single bias unit charging `decide`, and a larger unit
-costs tail headroom or supply current, so the row stays missed and is recorded.
+The hot corners were limited by the gain stage's single bias unit charging `decide`, and a larger
+unit cost tail headroom or supply current, so the row stayed missed after these nine attempts. The
+chain of the next section meets it.
 
 ### A fast preamp again
 
@@ -123,6 +124,11 @@ copies that carried wire estimates of 30 fF on each preamp output, 12 fF on `sta
     10.2, 8.9, 13.5 and 12.5 ns, 60.5 uA at tt, and 0.972 of tail current at ss_cold (0.9645 at
     11 uA). Its split at ss_hot is 0.1 ns in the tap, 5.6 ns in the preamp, 7.5 ns in the decision
     stage and 0.4 ns in the buffer.
+17. Drawn and extracted, the kept chain gives 10.2, 8.8, 12.2 and 12.3 ns in the CI run of commit
+    24076c4, so the stretch row is met at every corner. At ss_hot the split is 0.02 ns in the tap,
+    4.11 ns in the preamp, 7.66 ns in the decision stage and 0.42 ns in the buffer, and ff_hot is now
+    the slowest corner, with 8.51 ns in the decision stage. The crossings give 8.5 to 12.0 ns
+    (`make crossings` on the same commit).
 
 ## Layout
 
@@ -261,10 +267,17 @@ the planted fault `preamp_bleed_via` of the model's untrimmed-trip row.
 
 ## Open points
 
-- The 20 trimmed mismatch samples of row `mismatch` lie within 0.9500 to 0.9525 V at tt, with 0.69 mV
-  sigma (`signoff run signoff/uvmon.toml` on commit d4a2fb3).
-- The hysteresis still spreads 1.76 to 1 over the crossings (10.35 to 18.16 mV), from the
-  weak-inversion factor of absolute temperature, and has a sigma of 0.26 to 0.29 mV over the 20
-  mismatch samples at each corner (same run).
+- The 20 trimmed mismatch samples of row `mismatch` lie within 0.9502 to 0.9525 V at tt (CI run of
+  commit 24076c4), and 200 samples within 0.9499 to 0.9526 V (`make mismatch` on the same commit).
+- The untrimmed trip at code 16 spreads with a sigma of 9.5 mV over those 200 samples, against
+  6.3 mV with the 120 um decision pair and the 5 mV of the plan. The trim still reaches about 3.9
+  sigma below the mean and 4.6 above it (design review, R25).
+- The hysteresis spreads from 9.38 mV (ff, -40 C, 1.98 V) to 17.38 mV (ss_hot, a mismatch sample) in
+  the same run, from the weak-inversion factor of absolute temperature. The narrowest case is about
+  two steps of the trip search above the 9 mV limit.
+- The supply current at tt is 60.4 uA at 10 uA of bias and scales with the bias current, to 72.3 uA
+  at 12 uA. At 12 uA and ss_cold preset no longer holds `uv` at 0 against a tap 15 mV low. Its cause
+  was not traced. Preset holds at every corner from 9 to 11 uA (bias run and CI run in the
+  datasheet).
 - `en` must stay low until the supply is in range. A supply ramp with `en` high can release the
   wake-up timer before the tap has settled (design review, R16).
