@@ -11,7 +11,7 @@ uvmon delay at 10 mV overdrive
 .include ../cells/uvmon_decision.spice
 .include ../cells/uvmon_buffer.spice
 .include ../cells/uvmon.spice
-.save v(uv) v(vdd) v(rail) v(vref) v(xdut.tap) v(xdut.outp) v(xdut.outn) v(xdut.cmp)
+.save v(uv) v(vdd) v(rail) v(xdut.tap) v(xdut.outp) v(xdut.outn) v(xdut.cmp)
 
 * FALLING TRIP AT CODE 16
 .control
@@ -49,12 +49,12 @@ if trip_ok gt 0
   meas tran tap_end find v(xdut.tap) at=1.2u
   let tap_middle = (tap_start + tap_end)/2
   let preamp_input = v(xdut.outp) - v(xdut.outn)
-  meas tran split_tap_s trig v(rail) val=$&delay_middle fall=1 targ v(xdut.tap) val=$&tap_middle fall=1
+  meas tran split_rail_abs when v(rail)=$&delay_middle fall=1
   meas tran split_tap_abs when v(xdut.tap)=$&tap_middle fall=1
   meas tran split_cross_abs when preamp_input=0 fall=1 from=200n
   meas tran split_cmp_abs when v(xdut.cmp)=$&delay_half rise=1 from=200n
   meas tran split_uv_abs when v(uv)=$&delay_half rise=1 from=200n
-  let split_tap_ns = split_tap_s*1e9
+  let split_tap_ns = (split_tap_abs - split_rail_abs)*1e9
   let split_preamp_ns = (split_cross_abs - split_tap_abs)*1e9
   let split_decision_ns = (split_cmp_abs - split_cross_abs)*1e9
   let split_buffer_ns = (split_uv_abs - split_cmp_abs)*1e9

@@ -36,25 +36,20 @@ let trip_hi = 1.00
 .include trip_search.spice
 
 * STEPS
-* Case 1 holds the rail 5 mV above the falling trip, reached from 60 mV above (uv at 0); case 2
+* Case 1 holds the rail 5 mV above the falling trip, reached from 60 mV above (uv at 0). Case 2
 * holds it 5 mV below the rising trip, reached from 60 mV below the falling trip (uv at 1). The
-* supply and the logic supply step together on vstep by 100 mV in 1 ns towards 1.8 V at 3.5 us and back at 4.5 us,
-* so that they stay within 1.62 to 1.98 V; at 1.8 V they step down in one run and up in another.
-* A case flips when uv crosses half the supply between 2.5 us and 6 us, after the rail has settled.
+* supply and the logic supply step together on vstep by 100 mV in 1 ns towards 1.8 V at 3.5 us and
+* back at 4.5 us, so that they stay within 1.62 to 1.98 V. At 1.8 V they step down in one run and up
+* in another. A case flips when uv crosses half the supply between 2.5 us and 6 us.
 .control
 if step_ok gt 0
   if trip_ok gt 0
     let step_rise = trip_v
-    let step_flips = 0
     let step_flips_good = 0
     let step_flips_bad = 0
     let step_cases = 0
     let step_kick = 0
-    tran 20n 40n
-    let step_supply = v(vdd)[0]
-    set step_s_nominal = "$&step_supply"
-    destroy all
-    let step_nominal = $step_s_nominal
+    let step_nominal = @vsupply[dc]
     let step_first = -1
     let step_turn = 2
     let step_runs = 2

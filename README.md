@@ -74,10 +74,11 @@ run.
 | preset_release, `uv` after preset (V) | at least 1.5 | 1.80 | 1.62 | 1.62 | 1.98 |
 
 A blank cell is a result that its run did not make (some rows run at typical or at one corner only).
-Every row is met, the stretch row of delay included, and `signoff/pending` is empty. The tap's time
+Every row is met, the stretch row of delay included. `signoff/pending` lists only the parts of the
+overvoltage window, which is not built yet. The tap's time
 constant reads the divider bench's resolution of 0.16 ns, because the tap's capacitive divider carries
 a rail step at once. The largest kick of the tap in a supply step is 2.33 to 3.25 mV over the four
-corners (bench `supply_step`). The crossings beyond the four corners are in `doc/corners.md`.
+corners (bench `supply_step`, extracted, same CI run). The crossings beyond the four corners are in `doc/corners.md`.
 
 The model, the logic and the flow, from the same CI run. The model rows are judged at every corner
 and the logic rows once.
@@ -93,7 +94,7 @@ and the logic rows once.
 | flow_hold_slow and flow_hold_fast (ns) | at least 0 | routed netlist | 0.64 and 0.16 | | | |
 | flow_route, violations | 0 | routed netlist | 0 | | | |
 
-Over 200 mismatch samples at tt (`make mismatch` on commit 24076c4) the untrimmed trip at code 16
+Over 200 mismatch samples at tt (`make mismatch` on commit 24076c4, extracted) the untrimmed trip at code 16
 spreads with a sigma of 9.5 mV, and every trimmed trip lies within 0.9499 to 0.9526 V. The datasheet,
 `doc/datasheet.md`, gives these and the delay against overdrive at each corner.
 

@@ -66,17 +66,17 @@ passives) and ff_hot (1.98 V, 125 C, low passives).
 
 ### Summary
 
-| Parameter | Min | Typ (tt) | Max | Unit | Condition |
-|---|---|---|---|---|---|
-| Falling trip after trim | 0.9496 | 0.9512 | 0.9531 | V | every corner, supply and temperature |
-| Falling trip after trim, mismatch | 0.9499 | 0.9514 | 0.9526 | V | 200 samples at tt, mean as Typ |
-| Hysteresis at the rail | 9.38 | 13.09 | 17.38 | mV | every corner, crossing, bias end and mismatch sample below |
-| Delay at 10 mV overdrive | 8.8 | 10.2 | 12.3 | ns | every corner |
-| Delay from a 1.10 V rail | 10.6 | 12.6 | 16.5 | ns | every corner |
-| Supply current, enabled | | 60.4 | | uA | tt, divider excluded |
-| Trim step at the rail | 2.58 | 2.59 | 2.59 | mV | mean over codes 0 to 31 |
-| Falling trip at code 0 | 0.9903 | 0.9919 | 0.9927 | V | untrimmed |
-| Falling trip at code 31 | 0.9102 | 0.9116 | 0.9124 | V | untrimmed |
+| Parameter | Min | Typ (tt) | Max | Unit | Condition | Source |
+|---|---|---|---|---|---|---|
+| Falling trip after trim | 0.9496 | 0.9512 | 0.9531 | V | every corner, supply and temperature | extracted, CI run |
+| Falling trip after trim, mismatch | 0.9499 | 0.9514 | 0.9526 | V | 200 samples at tt, mean as Typ | extracted, mismatch run |
+| Hysteresis at the rail | 9.38 | 13.09 | 17.38 | mV | every corner, crossing, bias end and mismatch sample below | extracted, CI and bias runs |
+| Delay at 10 mV overdrive | 8.8 | 10.2 | 12.3 | ns | every corner | extracted, CI run |
+| Delay from a 1.10 V rail | 10.6 | 12.6 | 16.5 | ns | every corner | extracted, CI run |
+| Supply current, enabled | | 60.4 | | uA | tt, divider excluded | extracted, CI run |
+| Trim step at the rail | 2.58 | 2.59 | 2.59 | mV | mean over codes 0 to 31 | extracted, CI run |
+| Falling trip at code 0 | 0.9903 | 0.9919 | 0.9927 | V | untrimmed | extracted, CI run |
+| Falling trip at code 31 | 0.9102 | 0.9116 | 0.9124 | V | untrimmed | extracted, CI run |
 
 ### Untrimmed threshold
 
@@ -163,7 +163,8 @@ bench, because its trip is found to 0.2 mV where the model bench finds it to 0.1
 1.10 V rail to 10 mV below the trip takes 12.6, 10.6, 16.5 and 15.6 ns.
 
 The delay bench splits the delay at 10 mV at the crossings of the tap with its own middle, of the
-preamp's outputs with each other and of the decision stage's output with half the supply:
+preamp's outputs with each other and of the decision stage's output with half the supply (extracted,
+CI run):
 
 | Part (ns) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -175,8 +176,8 @@ preamp's outputs with each other and of the decision stage's output with half th
 ### Bias current
 
 The macro takes 9 to 11 uA at `ibias`. Rows of the project hold both tails in saturation and the
-hysteresis at 9 and 11 uA and the delay at 9 uA at every corner (CI run). The bias run adds 8 and
-12 uA.
+hysteresis at 9 and 11 uA and the delay at 9 uA at every corner. The rows at 9 and 11 uA below come
+from the CI run and those at 8 and 12 uA from the bias run, both extracted.
 
 | Figure | Bias | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

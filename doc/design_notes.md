@@ -217,6 +217,14 @@ copies that carried wire estimates of 30 fF on each preamp output, 12 fF on `sta
   step ended 0.15 mV below the trip, the free decision stage flipped 60 ns later, and its kickback
   through the preamp moved the tap by 5 % of the step. The bench holds the decision stage in preset,
   as the trim search does while the tap settles, and reads 1.68 ns there.
+- **A PWL on the supplies hides `alter dc`.** The supply-step bench first gave `vsupply` and `vlogic`
+  a PWL, which would keep the threshold bench's `alter vsupply dc = 1.8` from moving them in a
+  transient, so its trim at 1.8 V would run at the corner's supply. Both supplies now stand on a
+  separate source `vstep`, which only the supply-step bench alters.
+- **Vectors lost to `destroy all`.** A `let` after a transient lands in that transient's plot and
+  goes with it, so the supply-step bench lost its nominal supply. Results that must outlive a
+  transient are carried in `set` strings, as in the trip search, and the nominal supply is read from
+  `@vsupply[dc]`.
 
 ## Trip search
 
