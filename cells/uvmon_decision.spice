@@ -44,7 +44,7 @@ xclamp2 diode clampgate stage vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 * at 5 uA, because decide swings furthest of the internal nodes.
 xreference reference diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two mirror devices, 5 uA
 xsource reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload decide reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 5 uA, the current that discharges decide
+xload decide reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 5 uA, which xgain outruns to pull decide down
 xgain decide stage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the reference's size, so it trips at balance
 
 * OUTPUT
