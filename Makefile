@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= 8
 
-.PHONY: all fsm rtl-check layout layout-images test monitor check crossings cpu-times model-params mismatch clean
+.PHONY: all fsm rtl-check layout layout-images test monitor check crossings hysteresis-mismatch cpu-times model-params mismatch clean
 
 all: fsm layout
 
@@ -67,6 +67,11 @@ CROSSING_BENCHES := divider_tap preamp decision delay hysteresis enable supply_s
 
 crossings: fsm layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
+
+# HYSTERESIS OVER MISMATCH WHERE IT IS NARROWEST, OUTSIDE CI
+# 20 samples at code 31 and 20 at code 16, fast at -40 C and 1.98 V, with every row of the bench there.
+hysteresis-mismatch: fsm layout
+	signoff sim benches/crossings.toml hysteresis --corner ff_cold --samples 20 -j $(JOBS) --out build/hysteresis_mismatch
 
 # CPU SECONDS OF ONE SIMULATION OF EACH BENCH AT TT
 cpu-times: fsm layout

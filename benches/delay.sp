@@ -12,13 +12,11 @@ uvmon delay at 10 mV overdrive
 .include ../cells/uvmon_buffer.spice
 .include ../cells/uvmon.spice
 .save v(uv) v(vdd) v(rail) v(xdut.tap) v(xdut.outp) v(xdut.outn) v(xdut.cmp)
+.include trim_code.spice
 
-* FALLING TRIP AT CODE 16
+* FALLING TRIP AT THE CODE
 .control
-alter vcode4 dc = 1
 let trip_edge = 1
-let trip_lo = 0.90
-let trip_hi = 1.00
 let trip_offset = 0.06
 let trip_settle = 0.5u
 let trip_hold = 3u

@@ -61,6 +61,9 @@ save v(tap) v(rail) i(vrail) v(xdut.fine0) v(xdut.fine16) v(xdut.fine31)
 * SETTLING
 * Settling times run from the middle of the rail edge until the tap stays within
 * 37 %, 10 % or 5 % of the step. The time constant is the 10 % time over ln 10.
+* The first-edge error is the tap's move 1 ns after the rail's edge has ended, against its whole
+* move, less one: the share of the step that the tap's capacitors carry wrongly and the string
+* must settle later. It is negative where the tap moves too little.
 tran 0.05n 940n 0 0.25n
 let edges = vector(3)
 let edges[0] = 20.5n
@@ -70,12 +73,15 @@ let settle37 = vector(3)
 let settle10 = vector(3)
 let settle5 = vector(3)
 let overshoot = vector(3)
+let first_edge = vector(3)
 let window = 0
 while window < 3
   let edge = edges[window]
   let before = edge - 1.5n
+  let first = edge + 1.5n
   let last = edge + 78n
   meas tran tap_start find v(tap) at=$&before
+  meas tran tap_first find v(tap) at=$&first
   meas tran tap_end find v(tap) at=$&last
   let swing = tap_start - tap_end
   let inside = (time gt edge) * (time lt last)
@@ -84,6 +90,7 @@ while window < 3
   let settle10[window] = vecmax((abs(error) gt 0.1) * inside * (time - edge)) * 1e9
   let settle5[window] = vecmax((abs(error) gt 0.05) * inside * (time - edge)) * 1e9
   let overshoot[window] = -vecmin(error * inside) * 100
+  let first_edge[window] = ((tap_start - tap_first) / swing - 1) * 100
   let window = window + 1
 end
 let tau_tap_ns = settle10[0] / ln(10)
@@ -101,6 +108,10 @@ meas tran rail_current avg i(vrail) from=5n to=19n
 let idiv_ua = -rail_current * 1e6
 print tau_tap_ns settle_37_ns settle_10_ns settle_5_ns overshoot_pct idiv_ua
 print tau_c0_ns settle_5_c0_ns overshoot_c0_pct tau_c31_ns settle_5_c31_ns overshoot_c31_pct
+let first_edge_c16_pct = first_edge[0]
+let first_edge_c0_pct = first_edge[1]
+let first_edge_c31_pct = first_edge[2]
+print first_edge_c0_pct first_edge_c16_pct first_edge_c31_pct
 
 * RATIO OF EVERY CODE
 tran 1n 10.68u 0 4n

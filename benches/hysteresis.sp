@@ -3,13 +3,11 @@ uvmon hysteresis at the rail
 .include static_inputs.spice
 .include ../cells/uvmon.spice
 .save v(uv) v(vdd) v(rail)
+.include trim_code.spice
 
-* FALLING TRIP AT CODE 16
+* FALLING TRIP AT THE CODE
 .control
-alter vcode4 dc = 1
 let trip_edge = 1
-let trip_lo = 0.90
-let trip_hi = 1.00
 let trip_offset = 0.06
 let trip_settle = 0.5u
 let trip_hold = 3u
@@ -21,8 +19,8 @@ let trip_limit = 14
 let hys_fall = trip_v
 let hys_ok = trip_ok
 let trip_edge = 0
-let trip_lo = 0.90
-let trip_hi = 1.00
+let trip_lo = trim_nominal - 0.05
+let trip_hi = trim_nominal + 0.05
 .endc
 
 * RISING TRIP

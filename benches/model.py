@@ -12,7 +12,7 @@ from model_fit import FIT_OVERDRIVES, fit_delay, fit_trips, model_delay  # noqa:
 from run_deck import ROOT, BenchError, compile_icarus, environment, figures, render, run  # noqa: E402
 
 CHECK_OVERDRIVE = 0.010   # never used in the fit
-WAKE_NS = 500             # blanking after en, the longest that bench enable reads; not fitted
+WAKE_NS = 750             # time after en within which uv is valid, as the datasheet gives it; not fitted
 MODEL_SOURCES = [ROOT / "model" / "uvmon_model.sv", ROOT / "benches" / "model_delay_tb.sv"]
 
 # Falling trips: code, search bounds (V) and resolution (V). The bounds leave 100 mV of systematic

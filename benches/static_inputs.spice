@@ -2,11 +2,18 @@
 * Each level is a 0/1 source scaled to the logic supply, so that alter vlogic moves them too.
 ven_level en_level 0 dc 1 pwl(0 1 1 1)
 vpreset_level preset_level 0 pwl(0 0 1 0)
-vcode0 code0 0 dc 0
-vcode1 code1 0 dc 0
-vcode2 code2 0 dc 0
-vcode3 code3 0 dc 0
-vcode4 code4 0 dc 0
+* Each code bit stands on a change source, which is 0 except in the trim-change bench, so that alter
+* dc still sets the code in a transient.
+vcode0 code0 change0 dc 0
+vcode1 code1 change1 dc 0
+vcode2 code2 change2 dc 0
+vcode3 code3 change3 dc 0
+vcode4 code4 change4 dc 0
+vchange0 change0 0 dc 0 pwl(0 0 1 0)
+vchange1 change1 0 dc 0 pwl(0 0 1 0)
+vchange2 change2 0 dc 0 pwl(0 0 1 0)
+vchange3 change3 0 dc 0 pwl(0 0 1 0)
+vchange4 change4 0 dc 0 pwl(0 0 1 0)
 ben en_drive 0 v = v(vdd_logic)*v(en_level)
 bpreset preset_drive 0 v = v(vdd_logic)*v(preset_level)
 btrim0 trim0_drive 0 v = v(vdd_logic)*v(code0)

@@ -40,12 +40,17 @@ xclamp1 diode clampgate stage vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xclamp2 diode clampgate stage vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GAIN STAGE
-* A second mirror compares stage with diode, so decide trips at the balance on every corner. It runs
-* at 5 uA, because decide swings furthest of the internal nodes.
-xreference reference diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two mirror devices, 5 uA
-xsource reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload decide reference vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 5 uA, which xgain outruns to pull decide down
-xgain decide stage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the reference's size, so it trips at balance
+* A second mirror compares stage with diode, so decide trips at the balance on every corner. The
+* reference branch runs at half the diode's current and its PMOS mirror doubles it, so xload carries
+* the diode's 5 uA, because decide swings furthest of the internal nodes. The gain device's source
+* opens in preset.
+xreference reference diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; one diode finger, 2.5 uA
+xsource reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xload1 decide reference vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58  ; two fingers of xsource, 5 uA
+xload2 decide reference vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xgain1 decide stage gainfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58  ; two diode fingers, so it trips at balance
+xgain2 decide stage gainfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xgainswitch gainfoot presetb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wide, because xgain carries tens of uA while it pulls decide down
 
 * OUTPUT
 * The first inverter's threshold sits high, so a falling decide flips it early.
@@ -55,31 +60,36 @@ xoutbn outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xoutbp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * HYSTERESIS
-* Two fifths of a unit is steered onto the preamp output that holds the decided state. Referred to
-* the tap it is 2 Ih/gm of the preamp pair, so the preamp's gain drops out of the hysteresis.
+* 4/9 of a unit is steered onto the preamp output that holds the decided state. Referred to the
+* tap it is 2 Ih/gm of the preamp pair, so the preamp's gain drops out of the hysteresis.
 * Both switches are driven from full-swing inverters, because a switch on the gain stage's own
 * output turned the current off part-way through a decision and read 2 mV less at ff_cold.
-xhysteresis1 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; two strings of five units
-xhysteresis2 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis3 hold3 pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis4 hold4 pbias hold3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis5 steer pbias hold4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis6 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis7 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The stack is four levels of two units and one of four, 2.25 unit lengths, which centres the
+* hysteresis between 9 and 21 mV over the corners and the end codes.
+xhysteresis1 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; first level, four units
+xhysteresis2 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis3 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis4 hold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis5 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; two units a level below
+xhysteresis6 hold2 pbias hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis7 hold3 pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhysteresis8 hold3 pbias hold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhysteresis9 hold4 pbias hold3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhysteresis10 steer pbias hold4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis10 hold4 pbias hold3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis11 steer pbias hold4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhysteresis12 steer pbias hold4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsteergood inp out steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteerbad inn outb steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PRESET
-* preset joins stage to diode and pulls decide up, so the flag reads rail-good at once and the
-* released stage starts from its balance. Pulling stage to ground instead also took diode down
-* through the clamp, and stage then overtook diode on release, latching rail-bad near the trip.
+* preset joins stage to diode and opens the gain device's source, so xload holds decide at rail-good
+* and the released stage starts from its balance. Pulling stage to ground instead also took diode
+* down through the clamp, and stage then overtook diode on release, latching rail-bad near the trip.
+* Preset has no pull-up of its own, so the blanking's pull-down wins over it and works against
+* xload's 5 uA alone.
 xpresetbn presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpresetbp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpreset stage preset diode vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpresetup decide presetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; outruns xgain with stage a little above diode
 
 * WAKE-UP BLANKING
 * After en rises, the preamp's tail kicks the tap and its outputs take about 0.4 us to settle, which

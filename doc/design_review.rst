@@ -7,8 +7,10 @@ Each row below is a fault that was shown with numbers, what was done about it, a
 covers it now. R1 to R9 were found in the first review, R10 and R11 in a second one, R12 to R15 in a
 review of the first complete schematics, which ran more cases with ``signoff sim``, R16 in a review
 of the rebuilt decision stage before it was drawn, R17 and R18 in a review of the trim FSM's RTL,
-R19 to R22 in a review of the signed-off tree on its extracted core, and R23 to R25 in a review of
-the fast chain's schematics before they were drawn.
+R19 to R22 in a review of the signed-off tree on its extracted core, R23 to R25 in a review of
+the fast chain's schematics before they were drawn, R26 to R30 in a review of the fast chain on its
+extracted core away from the rail-good state, code 16 and 10 uA of bias, and R31 in a review of the
+plan that answered them.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +255,73 @@ the fast chain's schematics before they were drawn.
        commit 24076c4). Every trimmed sample lands within 0.9499 to 0.9526 V. A wider trim range or a
        lower offset of the decision stage remains open.
      - row ``mismatch``, ``make mismatch``, ``make crossings``
+
+   * - R26
+     - The supply bench read the rail-good state only. Code 16 at tt, each state averaged over 3 us of
+       a transient: 60.39 uA with the rail good, 64.27 uA with it at 0.90 V and 65.34 uA in preset at
+       10 uA of bias, against the 63 uA of row ``supply_current_margin``, and 70.61 and 71.84 uA at
+       11 uA, over the specification's 70 uA. The gain stage's reference branch carried 5 uA in every
+       state, its load ran saturated into the gain device with the rail bad, and in preset the
+       pull-up ``xpresetup`` fought the gain device, whose gate sat at the balance.
+     - high
+     - The reference branch runs at half the diode's current into a 1:2 PMOS mirror, so the load still
+       carries the diode's 5 uA. Preset opens a switch in the gain device's source instead of pulling
+       ``decide`` up. The bench reads all three states and its figure is the largest.
+     - rows ``supply_current``, ``supply_current_margin`` and ``supply_current_bias`` (every state, 9,
+       10 and 11 uA at tt)
+   * - R27
+     - ``uv`` was promised valid 0.5 us after ``en``, and the time from ``en`` to ``uv`` falling with
+       the rail 50 mV above the trip read 510 ns at ff_hot and 561 ns there with 9 uA. The timer's
+       charge follows the bias and the blanking inverter's threshold follows the supply.
+     - medium
+     - The datasheet promises ``uv`` valid 0.75 us after ``en``. The shortest hold, at 11 uA, still
+       covers the preamp's settling.
+     - rows ``wake`` and ``wake_bias`` (at most 750 ns at every corner with 9, 10 and 11 uA),
+       ``enable_low_rail`` and ``enable_low_rail_bias``
+   * - R28
+     - With preset held through the blanking, as the trim FSM holds it, ``xpresetup`` fought the
+       blanking pull-down ``xforce``: 137 to 301 uA over the corners for about 0.4 us, and at ss_hot
+       ``uv`` never fell after the blanking. Which trip was in force after ``en`` was not stated.
+     - medium
+     - Preset has no pull-up of its own, so the blanking's pull-down works against the load's 5 uA
+       alone and wins by construction. After ``en`` the rising trip is in force: the blanking holds
+       the stage at rail-bad and steers the hysteresis current onto that side, so ``uv`` falls only
+       once the rail is above the rising trip. The datasheet says so.
+     - row ``enable_state`` (rail 5 mV above the falling trip, after 2 us off and after a 100 ns pulse
+       low on ``en``), row ``supply_current_wake`` (supply averaged through the blanking with preset
+       held, at most 70 uA at tt)
+   * - R29
+     - The tap's capacitors kept one share of the rail, about 0.611, while the string's ratio is 0.602
+       at code 0 and 0.655 at code 31. The tap's first edge was 6.6 % short at code 31 (tt), the rest
+       settled through the mux in 15 to 30 ns, and the delay at 10 mV at code 31, ss_hot, 9 uA was
+       14.55 ns against the 15 ns stretch. The divider bench's 10 % settling read 0.16 ns and did not
+       see it.
+     - low
+     - Trim bits 4, 3 and 2 switch the lower plates of three MIMs on the tap between the rail and a
+       quiet copy of it, so the tap's capacitive share follows the code in groups of four codes. The
+       divider bench prints the first-edge error at codes 0, 16 and 31.
+     - rows ``delay_end_codes`` (at most 15 ns at codes 0 and 31 with 9 uA, every corner) and
+       ``delay_high_rail_end_codes``, first-edge figures of bench ``divider_tap``
+   * - R30
+     - At ff, -40 C and 1.98 V the hysteresis was 9.18 mV at code 31, and at ss_hot 17.78 mV at code 0,
+       with mismatch moving it by about 0.4 mV. It is fixed at the tap, so the rail sees it divided by
+       the code's ratio, 4 % less at code 31 than at code 16.
+     - medium
+     - The steered current went from two fifths to four ninths of a unit, which centres the spread in
+       the 9 to 21 mV window.
+     - rows ``hysteresis_end_codes`` (codes 0 and 31, every corner) and
+       ``hysteresis_end_codes_fast_cold`` (ff at -40 C and 1.98 V), ``make hysteresis-mismatch`` (20
+       samples at code 31 there, outside CI, in the corners notes)
+   * - R31
+     - The first cut of R29's fix switched the plates between the rail and vss. A code change on an
+       enabled monitor then moved a plate by the whole rail: 16 to 15 with the rail 3 mV above the
+       new trip dipped the tap by 11.2 mV at tt against a step of 1.63 mV, and 25.1 mV at ss_cold,
+       where the rail-powered pull-ups were slower than the pull-downs. ``uv`` rose and stayed at 1.
+     - medium
+     - The plates switch between the rail and a quiet copy of it (the rail through about 95 kOhm onto
+       about 1.7 pF), which sits at the rail's DC level, so a code change moves no plate. The same
+       cases then move the tap by the code's step alone and never flag, also with bit 4 switched 2 ns
+       late.
+     - review deck of code changes, run once on the schematics (not in CI); the trim FSM changes the
+       code only with preset held (bench ``monitor``)
+

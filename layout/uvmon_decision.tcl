@@ -20,15 +20,16 @@ proc strap {row k y1 y2} {
 # its PMOS row over a second vdd rail. The mirror and the gain stage sit in the strip right under
 # the pair, so stage, diode and decide stay inside a few microns of the strip.
 set left -0.3
-set right 30.7
+set right 33.28
 set pitch_unit 1.29   ;# finger pitch at L = 1 um
 set pitch_pair 0.48   ;# finger pitch at L = 0.15 um, stretched by the generator
 set pitch_mirror 0.79 ;# finger pitch at L = 0.5 um
 
 # Left units: charge, the timer stack, vdd and tail in turn, the clamp stack ending on clampgate.
-# Right units: both hysteresis strings folded about one vdd contact, steer at both ends.
+# Right units: the hysteresis stack folded about its middle, with the four first-level units about
+# two vdd contacts and steer at both ends.
 set units_left [dict create x 8.185 y 0 w 8 nf 12 pitch $pitch_unit]
-set units_right [dict create x 23.465 y 0 w 8 nf 10 pitch $pitch_unit]
+set units_right [dict create x 24.755 y 0 w 8 nf 12 pitch $pitch_unit]
 set pair_x 12.4
 set pair [dict create x $pair_x y -14.2 w 15 nf 10 pitch $pitch_pair]
 set charge_x 4.6
@@ -38,10 +39,12 @@ set charge_y -18.56
 set strip_n -26.13
 set strip_p [expr {$strip_n - 0.94}]
 set mirror [dict create x $pair_x y [expr {$strip_n + 0.5}] w 1 nf 6 pitch $pitch_mirror]
-set gain_x 17.6
-set gain_n [dict create x $gain_x y [expr {$strip_n + 1.0}] w 2 nf 2 pitch $pitch_mirror]
+set reference_x 17.0
+set gain_x [expr {$reference_x + 2.5 * $pitch_mirror}]
+set reference_n [dict create x $reference_x y [expr {$strip_n + 0.5}] w 1 nf 1 pitch $pitch_mirror]
+set gain_n [dict create x $gain_x y [expr {$strip_n + 0.5}] w 1 nf 2 pitch $pitch_mirror]
 set gain_p_top [expr {$strip_p - 0.3}]  ;# clear of the NMOS gate pads, which are on other nets
-set gain_p [dict create x $gain_x y [expr {$gain_p_top - 1.5}] w 3 nf 2 pitch $pitch_mirror]
+set gain_p [dict create x [expr {$gain_x - $pitch_mirror / 2.0}] y [expr {$gain_p_top - 0.75}] w 1.5 nf 3 pitch $pitch_mirror]
 set clampref_x 7.4
 set clampfoot_x 8.9
 
@@ -49,36 +52,37 @@ set tail_trunk $pair_x
 set stage_trunk [expr {$pair_x + 1.0}]
 set diode_trunk $pair_x
 set clampgate_trunk 8.0
-set steer_trunk 29.3
+set steer_trunk 31.88
 set inp_column [expr {$pair_x - 3.48}]
 set inn_column [expr {$pair_x + 3.48}]
 
 # DEVICES
 draw_fet pfet 8 1 12 [dict get $units_left x] 0
-draw_fet pfet 8 1 10 [dict get $units_right x] 0
+draw_fet pfet 8 1 12 [dict get $units_right x] 0
 # The pair's and the mirror's contacts stop on local interconnect. A full-height first-metal strip
 # on every contact put some 10 fF on stage and on diode against the tail strips beside them.
 draw_fet pfet 15 0.15 10 $pair_x -14.2 {viasrc 0 viadrn 0}
 draw_fet nfet 1 0.5 6 $pair_x [dict get $mirror y] {viasrc 0 viadrn 0}
-draw_fet nfet 2 0.5 2 $gain_x [dict get $gain_n y]
-draw_fet pfet 3 0.5 2 $gain_x [dict get $gain_p y]
+draw_fet nfet 1 0.5 1 $reference_x [dict get $reference_n y]
+draw_fet nfet 1 0.5 2 $gain_x [dict get $gain_n y]
+draw_fet pfet 1.5 0.5 3 [dict get $gain_p x] [dict get $gain_p y]
 draw_fet nfet 0.42 0.5 1 $clampref_x [expr {$strip_n + 0.21}]
 draw_fet nfet 1 0.5 1 $clampfoot_x [expr {$strip_n + 0.5}]
 draw_fet nfet 8 5 1 $charge_x $charge_y
 
 # strip columns: x, NMOS width and length, PMOS width and length, rails on the left contacts
 set strip_columns {
-    enable    1.0  0.42 0.15 0.84 0.15 {n p}
-    reset     2.6  0.42 0.15 0    0    {n}
-    blank     4.2  0.42 0.15 0.84 0.15 {n p}
-    presetb   5.8  0.42 0.15 0.84 0.15 {n p}
-    preset    15.8 1    0.15 0    0    {}
-    force     19.6 0.42 0.15 0    0    {n}
-    presetup  21.2 0    0    1    0.15 {p}
-    out       22.8 0.42 0.3  2    0.15 {n p}
-    outb      24.4 0.42 0.15 0.84 0.15 {n p}
-    steerbad  26.0 0    0    0.42 0.15 {}
-    steergood 27.6 0    0    0.42 0.15 {}
+    enable     1.0   0.42 0.15 0.84 0.15 {n p}
+    reset      2.6   0.42 0.15 0    0    {n}
+    blank      4.2   0.42 0.15 0.84 0.15 {n p}
+    presetb    5.8   0.42 0.15 0.84 0.15 {n p}
+    preset     15.8  1    0.15 0    0    {}
+    gainswitch 20.95 2    0.15 0    0    {}
+    force      22.5  0.42 0.15 0    0    {n}
+    out        24.1  0.42 0.3  2    0.15 {n p}
+    outb       25.7  0.42 0.15 0.84 0.15 {n p}
+    steerbad   27.3  0    0    0.42 0.15 {}
+    steergood  28.9  0    0    0.42 0.15 {}
 }
 foreach {column x wn ln wp lp rails} $strip_columns {
     set offset_n [expr {($ln + 0.29) / 2.0}]
@@ -103,14 +107,14 @@ paint_rect nwell [expr {$left - 0.18}] -4.5 [expr {$right + 0.18}] [expr {$vdd_t
 paint_rect nwell [expr {$left - 0.18}] [expr {$vdd_low - 0.18}] [expr {$right + 0.18}] [expr {$strip_n - 0.44}]
 
 # Both vdd rails are joined over the right edge.
-set vdd_link 30.4
+set vdd_link 32.98
 stack $vdd_link [expr {$vdd_top + 0.145}]
 stack $vdd_link [expr {$vdd_low + 0.145}]
 trunk $vdd_link [expr {$vdd_low - 0.1}] [expr {$vdd_top + 0.39}]
 
 # BIAS UNITS
 foreach k {4 6 8} { extend_contact $units_left $k [expr {$vdd_top + 0.145}] }
-extend_contact $units_right 5 [expr {$vdd_top + 0.145}]
+foreach k {5 7} { extend_contact $units_right $k [expr {$vdd_top + 0.145}] }
 
 # tail
 track $units_left -2.5 [expr {[contact_x $units_left 5] - 0.2}] [expr {$tail_trunk + 0.2}] {5 7}
@@ -122,29 +126,30 @@ via1 $clampgate_x -3.6
 wire2 -3.6 [expr {$clampgate_trunk - 0.2}] [expr {$clampgate_x + 0.2}]
 via2 $clampgate_trunk -3.6
 
-# steer and the hold nodes shared by the two strings
-track $units_right -3.0 [expr {[contact_x $units_right 0] - 0.2}] [expr {[contact_x $units_right 10] + 0.2}] {0 10}
+# steer and the hold nodes, each level on contacts mirrored about the middle
+track $units_right -3.0 [expr {[contact_x $units_right 0] - 0.2}] [expr {[contact_x $units_right 12] + 0.2}] {0 12}
 via2 $steer_trunk -3.0
-foreach k {4 3 2 1} y {-1.5 -0.5 0.5 1.5} {
-    set far [expr {10 - $k}]
-    track $units_right $y [expr {[contact_x $units_right $k] - 0.2}] [expr {[contact_x $units_right $far] + 0.2}] [list $k $far]
+foreach columns {{4 6 8} {3 9} {2 10} {1 11}} y {-1.5 -0.5 0.5 1.5} {
+    set x1 [expr {[contact_x $units_right [lindex $columns 0]] - 0.2}]
+    set x2 [expr {[contact_x $units_right [lindex $columns end]] + 0.2}]
+    track $units_right $y $x1 $x2 $columns
 }
 
 # Every bottom gate pad reaches down to one pbias bar in local interconnect, which leaves on the
-# left. The first level of both hysteresis strings shares a stub of its own.
+# left. The four first-level units of the hysteresis stack share a stub of their own.
 set bar_low -4.8
 set bar_high -4.63
-paint_rect locali [expr {[finger_x $units_left 0] - 0.5}] $bar_low [expr {[finger_x $units_right 9] + 0.5}] $bar_high
+paint_rect locali [expr {[finger_x $units_left 0] - 0.5}] $bar_low [expr {[finger_x $units_right 11] + 0.5}] $bar_high
 foreach row [list $units_left $units_right] {
     for {set i 0} {$i < [dict get $row nf]} {incr i} {
-        if {$row eq $units_right && ($i == 4 || $i == 5)} { continue }
+        if {$row eq $units_right && $i >= 4 && $i <= 7} { continue }
         set x [finger_x $row $i]
         paint_rect locali [expr {$x - 0.3}] $bar_low [expr {$x + 0.3}] -4.235
     }
 }
 set hysteresis_first [finger_x $units_right 4]
-set hysteresis_sixth [finger_x $units_right 5]
-paint_rect locali [expr {$hysteresis_first - 0.3}] $bar_low [expr {$hysteresis_sixth + 0.3}] -4.235
+set hysteresis_last [finger_x $units_right 7]
+paint_rect locali [expr {$hysteresis_first - 0.3}] $bar_low [expr {$hysteresis_last + 0.3}] -4.235
 mcon 0.7 [expr {($bar_low + $bar_high) / 2.0}]
 paint_rect metal1 $left -4.865 0.845 -4.565
 
@@ -286,21 +291,31 @@ paint_rect metal1 [expr {$clampref_x + 0.28}] [expr {$strip_n + 0.08}] [expr {$c
 line1 [expr {$clampfoot_x + 0.395}] [expr {$strip_n + 1.0}] [expr {$vss_low + 0.145}]
 
 # GAIN STAGE
-# NMOS contacts: reference, vss, decide. The reference device's gate is on diode, the gain
-# device's on stage, both reached from the pads above the row. PMOS contacts: reference, vdd,
-# decide, with both gates tied to reference in the gap.
-set gain_top [expr {$strip_n + 2.275}]
-foreach i {0 1} net {diode stage} {
-    set x [finger_x $gain_n $i]
+# NMOS contacts: vss and reference on the reference device, then gainfoot, decide, gainfoot on the
+# two gain fingers. PMOS contacts: reference, vdd, decide, vdd, so that reference and decide meet
+# the NMOS contacts straight across the gap. The reference gate is on diode and the gain gates on
+# stage, reached from the pads above the row, and the PMOS gates are tied to reference in the gap.
+set gain_top [expr {$strip_n + 1.275}]
+set reference_gate [finger_x $reference_n 0]
+set stage_gate [finger_x $gain_n 0]
+paint_rect locali [expr {$stage_gate - 0.25}] [expr {$gain_top - 0.085}] [expr {[finger_x $gain_n 1] + 0.25}] [expr {$gain_top + 0.085}]
+foreach x [list $reference_gate $stage_gate] net {diode stage} {
     mcon $x $gain_top
     line1 $x [set ${net}_strip] [expr {$gain_top + 0.145}]
     via1 $x [set ${net}_strip]
 }
-line1 [contact_x $gain_n 1] [expr {$strip_n + 2.0}] [expr {$vss_low + 0.145}]
-line1 [contact_x $gain_p 1] [expr {$vdd_low + 0.145}] [expr {$gain_p_top - 3.0}]
-paint_rect locali [expr {[contact_x $gain_p 0] - 0.085}] [expr {$gain_p_top + 0.235}] [expr {[finger_x $gain_p 1] + 0.25}] [expr {$gain_p_top + 0.405}]
+line1 [contact_x $reference_n 0] [expr {$strip_n + 1.0}] [expr {$vss_low + 0.145}]
+foreach k {1 3} { line1 [contact_x $gain_p $k] [expr {$vdd_low + 0.145}] [expr {$gain_p_top - 1.5}] }
+paint_rect locali [expr {[contact_x $gain_p 0] - 0.085}] [expr {$gain_p_top + 0.235}] [expr {[finger_x $gain_p 2] + 0.25}] [expr {$gain_p_top + 0.405}]
 paint_rect locali [expr {[contact_x $gain_p 0] - 0.085}] [expr {$gain_p_top - 0.1}] [expr {[contact_x $gain_p 0] + 0.085}] [expr {$gain_p_top + 0.405}]
-foreach k {0 2} { line1 [contact_x $gain_n $k] $gain_p_top $strip_n }
+foreach k {0 2} { line1 [contact_x $gain_p $k] $gain_p_top $strip_n }
+
+# gainfoot over the gain fingers to the switch
+# The switch has gainfoot on its left contact, next to the gain fingers, and vss on its right.
+set gainfoot_bar [expr {$strip_n + 1.9}]
+foreach k {0 2} { line1 [contact_x $gain_n $k] [expr {$strip_n + 1.0}] [expr {$gainfoot_bar + 0.115}] }
+paint_rect metal1 [expr {[contact_x $gain_n 0] - 0.115}] [expr {$gainfoot_bar - 0.115}] [expr {$source_n(gainswitch) + 0.115}] [expr {$gainfoot_bar + 0.115}]
+line1 $drain_n(gainswitch) [expr {$strip_n + 2.0}] [expr {$vss_low + 0.145}]
 
 # STRIP
 # Each gate pad in the gap leaves to the left in local interconnect, up to a first-metal pad. An
@@ -341,7 +356,7 @@ chain out outb
 chain outb steerbad
 
 set track_out [expr {$strip_n + 0.21}]
-set track_decide [expr {$strip_n + 1.5}]
+set track_decide [expr {$strip_n + 0.75}]
 set track_gap [expr {$strip_n - 0.405}]
 set track_steer [expr {$strip_p - 0.7}]
 set track_blank [expr {$strip_p - 1.2}]
@@ -350,20 +365,16 @@ set track_inp [expr {$strip_p - 2.4}]
 set track_inn [expr {$strip_p - 3.0}]
 
 # decide
-set decide_x [contact_x $gain_n 2]
-wire2 $track_decide [expr {$decide_x - 0.2}] [expr {$gate_x(out) + 0.2}]
-via1 $decide_x $track_decide
+wire2 $track_decide [expr {$gain_x - 0.2}] [expr {$gate_x(out) + 0.2}]
+via1 $gain_x $track_decide
 line1 $drain_n(force) [expr {$strip_n + 0.42}] [expr {$track_decide + 0.16}]
 via1 $drain_n(force) $track_decide
-line1 $drain_p(presetup) [expr {$strip_p - 1.0}] [expr {$track_decide + 0.16}]
-via1 $drain_p(presetup) $track_decide
 gate_up out [expr {$track_decide + 0.16}]
 via1 $gate_x(out) $track_decide
 
 # stage and diode along the strip, with preset between them
-set strip_end [expr {[finger_x $gain_n 1] + 0.2}]
-wire2 $stage_strip [expr {[contact_x $mirror 0] - 0.2}] $strip_end
-wire2 $diode_strip [expr {[contact_x $mirror 1] - 0.2}] [expr {[finger_x $gain_n 0] + 0.2}]
+wire2 $stage_strip [expr {[contact_x $mirror 0] - 0.2}] [expr {$stage_gate + 0.2}]
+wire2 $diode_strip [expr {[contact_x $mirror 1] - 0.2}] [expr {$reference_gate + 0.2}]
 via2 $stage_trunk $stage_strip
 via2 $diode_trunk $diode_strip
 via1 $source_n(preset) $stage_strip
@@ -375,9 +386,9 @@ via1 $gate_x(presetb) $track_gap
 via1 $gate_x(preset) $track_gap
 line1 $drain_p(presetb) [expr {$track_presetb - 0.16}] $strip_p
 via1 $drain_p(presetb) $track_presetb
-wire2 $track_presetb [expr {$drain_p(presetb) - 0.2}] [expr {$gate_x(presetup) + 0.2}]
-gate_down presetup [expr {$track_presetb - 0.16}]
-via1 $gate_x(presetup) $track_presetb
+wire2 $track_presetb [expr {$drain_p(presetb) - 0.2}] [expr {$gate_x(gainswitch) + 0.2}]
+gate_down gainswitch [expr {$track_presetb - 0.16}]
+via1 $gate_x(gainswitch) $track_presetb
 
 # blank
 line1 $drain_p(blank) [expr {$track_blank - 0.16}] $strip_p
@@ -431,9 +442,9 @@ set port_y -8.0
 paint_rect metal1 $left [expr {$port_y - 0.15}] $inp_column [expr {$port_y + 0.15}]
 paint_rect metal1 $inn_column [expr {$port_y - 0.15}] $right [expr {$port_y + 0.15}]
 label_port inp metal1 1 $left [expr {$port_y - 0.15}] 0.2 [expr {$port_y + 0.15}]
-label_port inn metal1 2 30.2 [expr {$port_y - 0.15}] $right [expr {$port_y + 0.15}]
-label_port out metal2 3 30.2 [expr {$track_out - 0.15}] $right [expr {$track_out + 0.15}]
-label_port preset metal2 4 30.2 [expr {$track_gap - 0.15}] $right [expr {$track_gap + 0.15}]
+label_port inn metal1 2 32.78 [expr {$port_y - 0.15}] $right [expr {$port_y + 0.15}]
+label_port out metal2 3 32.78 [expr {$track_out - 0.15}] $right [expr {$track_out + 0.15}]
+label_port preset metal2 4 32.78 [expr {$track_gap - 0.15}] $right [expr {$track_gap + 0.15}]
 label_port en metal2 5 [expr {$gate_x(enable) - 0.15}] $vdd_low [expr {$gate_x(enable) + 0.15}] [expr {$vdd_low + 0.5}]
 label_port pbias metal1 6 $left -4.865 0.2 -4.565
 label_port vdd metal1 7 $left $vdd_top $right [expr {$vdd_top + 0.29}]

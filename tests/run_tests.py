@@ -70,10 +70,17 @@ def command_bench(arguments, circuit, vdd=1.8, temp=27):
     return done.returncode, done.stdout + done.stderr
 
 
-def plain_deck(name, circuit, vdd=1.8):
-    """Runs a plain bench deck as signoff would, with the stand-in as the monitor or its blocks. Gives the log."""
+def plain_deck(name, circuit, vdd=1.8, parameters=None):
+    """Runs a plain bench deck as signoff would, with the stand-in as the monitor or its blocks. Gives the log.
+    parameters replaces the defaults of deck parameters, as a row's at does; the bench's own include files
+    are then copied into the deck, so that a default set there is replaced too."""
     place = folder()
     text = (ROOT / "benches" / name).read_text()
+    if parameters:
+        text = re.sub(r"(?m)^\.include (\w+\.spice)$", lambda match: (ROOT / "benches" / match[1]).read_text(), text)
+        for key, value in parameters.items():
+            text, count = re.subn(rf"(?m)^\.param {key} = \S+$", f".param {key} = {value}", text)
+            assert count == 1, key
     text = re.sub(r"(?m)^\.include (\w+\.spice)$", lambda match: f".include {ROOT / 'benches' / match[1]}", text)
     text = re.sub(r"(?m)^\.include \.\./cells/uvmon_\w+\.spice\n", "", text)
     cells = "" if ".include ../cells/uvmon.spice" in text else f".include {place / 'stand_in.spice'}\n"
@@ -145,6 +152,17 @@ def hysteresis_of_9_mv_at_another_trip():
 
 
 @test
+def hysteresis_at_codes_0_19_31():
+    # Code 19 is 10011, whose bits in the wrong order would read 25.
+    for code in (0, 19, 31):
+        values = run_deck.figures(plain_deck("hysteresis.sp", stand_in(), parameters={"trim_code": code}),
+                                  ["vth_fall_v", "vth_rise_v", "vhys_mv"])
+        near(values["vth_fall_v"], 0.994 - code*0.0026, 0.25e-3)
+        near(values["vth_rise_v"], 0.994 - code*0.0026 + 0.015, 0.25e-3)
+        near(values["vhys_mv"], 15.0, 0.3)
+
+
+@test
 def hysteresis_fails_on_a_stuck_flag():
     fails(plain_deck, "hysteresis.sp", stand_in(ideal_fall0=-1))
 
@@ -163,6 +181,14 @@ def delay_of_a_20_ns_pole():
 def delay_of_a_40_ns_pole():
     values = run_deck.figures(plain_deck("delay.sp", stand_in(ideal_tau="40n")), ["tpd_ns"])
     near(values["tpd_ns"], 40*math.log(2) + 0.33, 0.5)
+
+
+@test
+def delay_at_code_31():
+    values = run_deck.figures(plain_deck("delay.sp", stand_in(ideal_tau="30n"), parameters={"trim_code": 31}),
+                              ["vth_fall_v", "tpd_ns"])
+    near(values["vth_fall_v"], 0.994 - 31*0.0026, 0.25e-3)
+    near(values["tpd_ns"], 30*math.log(2) + 0.33, 0.4)
 
 
 @test
@@ -239,6 +265,31 @@ def supply_steps_fail_on_a_stuck_flag():
     fails(plain_deck, "supply_step.sp", stand_in(ideal_fall0=-1))
 
 
+# TRIM CHANGES
+
+@test
+def trim_change_without_a_flag():
+    values = run_deck.figures(plain_deck("trim_change.sp", stand_in()), ["vth_fall_v", "flips", "tap_step_mv"])
+    near(values["vth_fall_v"], 0.994 - 15*0.0026, 0.25e-3)
+    assert values["flips"] == 0, values
+    near(values["tap_step_mv"], 0.0, 0.01)
+
+
+@test
+def trim_change_to_a_trip_above_the_rail():
+    # Code 16 trips 4 mV above code 15 here, so the rail 3 mV above code 15's trip is bad at 16, and
+    # back at 15 the hysteresis keeps it flagged: both changes count.
+    values = run_deck.figures(plain_deck("trim_change.sp", stand_in(ideal_fall0=0.900, ideal_step=-0.004)),
+                              ["vth_fall_v", "flips"])
+    near(values["vth_fall_v"], 0.960, 0.25e-3)
+    assert values["flips"] == 2, values
+
+
+@test
+def trim_change_fails_on_a_stuck_flag():
+    fails(plain_deck, "trim_change.sp", stand_in(ideal_fall0=-1))
+
+
 # SUPPLY
 
 @test
@@ -252,6 +303,27 @@ def supply_of_60_ua():
 def supply_of_30_ua():
     values = run_deck.figures(plain_deck("supply.sp", stand_in(ideal_load="90k")), ["idd_ua"])
     near(values["idd_ua"], 30.0, 0.5)
+
+
+@test
+def supply_worst_of_the_states_in_both_orders():
+    names = ["idd_good_ua", "idd_bad_ua", "idd_preset_ua", "idd_ua"]
+    values = run_deck.figures(plain_deck("supply.sp", stand_in(ideal_bad_extra="4u", ideal_preset_extra="2u")), names)
+    near(values["idd_good_ua"], 60.0, 0.5)
+    near(values["idd_bad_ua"], 64.0, 0.5)
+    near(values["idd_preset_ua"], 62.0, 0.5)
+    near(values["idd_ua"], 64.0, 0.5)
+    values = run_deck.figures(plain_deck("supply.sp", stand_in(ideal_bad_extra="2u", ideal_preset_extra="4u")), names)
+    near(values["idd_bad_ua"], 62.0, 0.5)
+    near(values["idd_ua"], 64.0, 0.5)
+    values = run_deck.figures(plain_deck("supply.sp", stand_in(ideal_load="30k")), ["idd_ua"])
+    near(values["idd_ua"], 70.0, 0.5)
+
+
+@test
+def supply_fails_when_a_state_is_not_reached():
+    fails(plain_deck, "supply.sp", stand_in(ideal_fall0=-1))
+    fails(plain_deck, "supply.sp", stand_in(ideal_preset_state=1))
 
 
 # DIVIDER
@@ -281,6 +353,27 @@ def divider_tap_of_2_ns():
 def divider_tap_of_0_7_ns():
     values = run_deck.figures(plain_deck("divider_tap.sp", stand_in(BLOCKS, ideal_tap_tau="0.7n")), ["tau_tap_ns"])
     near(values["tau_tap_ns"], 0.7, 0.1)
+
+
+def ramp_through_pole(time, tau, edge=1.0):
+    """Share of a ramp of edge ns that has passed a pole of tau ns, time ns after the ramp began."""
+    if time <= edge:
+        return (time - tau*(1 - math.exp(-time/tau)))/edge
+    return 1 - (tau/edge)*(math.exp(-(time - edge)/tau) - math.exp(-time/tau))
+
+
+@test
+def divider_tap_first_edge_short_and_long():
+    # Read 1.5 ns after the middle of the 1 ns edge against the tap 78 ns after it, with 3 % of the
+    # step behind a 20 ns pole: -2.72 % when the fast share is 0.97, +2.72 % when it is 1.03.
+    first, last = ramp_through_pole(2.0, 20.0), ramp_through_pole(78.5, 20.0)
+    names = ["first_edge_c0_pct", "first_edge_c16_pct", "first_edge_c31_pct"]
+    for share in (0.97, 1.03):
+        values = run_deck.figures(plain_deck("divider_tap.sp", stand_in(BLOCKS, ideal_tap_share=share, ideal_tap_tau="20n")),
+                                  names)
+        expected = ((share + (1 - share)*first)/(share + (1 - share)*last) - 1)*100
+        for name in names:
+            near(values[name], expected, 0.1)
 
 
 @test
@@ -391,6 +484,30 @@ def enable_with_a_glitch_and_a_300_ns_wake():
     values = run_deck.figures(plain_deck("enable.sp", circuit), ["uv_low_ratio", "wake_ns"])
     near(values["uv_low_ratio"], 0.2, 0.01)
     near(values["wake_ns"], 300 + 20*math.log(2), 2.0)
+
+
+@test
+def enable_state_and_current_through_the_blanking():
+    # The stand-in holds rail-bad for 0.3 us after en, and the rising trip is then in force, so a rail
+    # 5 mV above the falling trip stays flagged. Through the blanking with preset held it draws 60 uA,
+    # 4 uA for the rail-bad state and 2 uA for preset; uv falls 20 ns ln 2 after the blanking.
+    names = ["state_errors", "idd_wake_ua", "preset_blank_ns", "band_before_pulse_ratio"]
+    circuit = stand_in(ideal_wake_us=0.3, ideal_bad_extra="4u", ideal_preset_extra="2u")
+    values = run_deck.figures(plain_deck("enable.sp", circuit), names)
+    assert values["state_errors"] == 0, values
+    near(values["band_before_pulse_ratio"], 0.0, 0.01)
+    near(values["idd_wake_ua"], 66.0, 0.3)
+    near(values["preset_blank_ns"], 300 + 20*math.log(2), 2.0)
+
+
+@test
+def enable_state_with_the_falling_trip_in_force():
+    # Held rail-good through the wake-up, the stand-in reads the rail 5 mV above the falling trip as good
+    # after both enables.
+    circuit = stand_in(ideal_wake_us=0.3, ideal_wake_state=0)
+    values = run_deck.figures(plain_deck("enable.sp", circuit), ["state_errors", "band_after_off_ratio"])
+    assert values["state_errors"] == 2, values
+    near(values["band_after_off_ratio"], 0.0, 0.01)
 
 
 @test

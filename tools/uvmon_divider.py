@@ -33,9 +33,18 @@ SWITCH_REASONS = [
 COMPENSATION = [
     ("low", "rail", "fine8", 9.0, "lower half of the fine string"),
     ("high", "rail", "fine24", 9.0, "upper half of the fine string"),
-    ("tap", "rail", "tap", 17.0, "1.68 x the floor capacitor and the 53 fF on the tap"),
-    ("floor", "tap", "vss", 12.0, "holds the tap against the preamp pair's gates when the supply steps"),
+    ("tap", "rail", "tap", 17.4, "with the floor and the switched capacitors, a little under the string's ratio at every code"),
+    ("floor", "tap", "vss", 11.6, "holds the tap against the preamp pair's gates when the supply steps"),
 ]
+
+# SWITCHED TAP CAPACITORS: BIT, SIDE OF A SQUARE MIM IN UM
+# Each adds the string's ratio step for each code of its weight to the tap's share of the rail, so the
+# capacitive divider follows the code to within two codes.
+SWITCHED = [(4, 3.73), (3, 2.6), (2, 1.79)]
+SWITCH_WIDTH = 4.0
+# Quiet copy of the rail: res_high_po W and L in um, and NMOS gate capacitors W and L in um
+QUIET_RESISTOR = (0.35, 100.0)
+QUIET_CAPACITORS = [(10.0, 10.0), (10.0, 10.0)]
 
 # WIRE ESTIMATES IN FF
 TAP_WIRE = 5.0
@@ -103,6 +112,29 @@ def netlist():
     for bit in range(5):
         out.append(mos(f"xmtrimp{bit}", f"trim{bit}_b", f"trim{bit}", "vdd", "vdd", "pfet", 0.84, "static code"))
         out.append(mos(f"xmtrimn{bit}", f"trim{bit}_b", f"trim{bit}", "vss", "vss", "nfet", 0.42, "static code"))
+    out.append("")
+
+    out.append("* SWITCHED TAP CAPACITORS")
+    out.append("* The upper trim bits put the lower plate of a capacitor on the tap either on the rail or on a quiet")
+    out.append("* copy of it, so the tap's capacitive share of a rail step follows the string's ratio. A fixed")
+    out.append("* share left the first edge 6.6 % short at code 31, and the rest settled through the mux in 15 to")
+    out.append("* 30 ns. Both ends sit at the rail's DC level, so a code change moves no plate and does not kick")
+    out.append("* the tap. Plates switched to vss instead kicked it by up to four codes' worth and latched a false")
+    out.append("* uv on an enabled monitor. The switches are PMOS in a well on the rail, without body effect.")
+    width, length = QUIET_RESISTOR
+    out.append(f"xrquiet quiet rail vss sky130_fd_pr__res_high_po w={width:g} l={length:g}  ; about 95 kOhm")
+    for index, (width, length) in enumerate(QUIET_CAPACITORS):
+        area = width * 0.29
+        out.append(f"xcquiet{index + 1} vss quiet vss vss sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} "
+                   f"ad={area:.4g} as={area:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+                   + ("  ; gate capacitors, about 160 ns with the resistor" if index == 0 else ""))
+    for bit, side in SWITCHED:
+        plate = f"plate{bit}"
+        out.append(f"xcswitched{bit} tap {plate} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}  ; bit {bit}")
+        out.append(mos(f"xmplaterail{bit}", plate, f"trim{bit}_b", "rail", "rail", "pfet", SWITCH_WIDTH,
+                       "a few kOhm at ss_cold"))
+        out.append(mos(f"xmplatequiet{bit}", plate, f"trim{bit}", "quiet", "rail", "pfet", SWITCH_WIDTH,
+                       "a few kOhm at ss_cold"))
     out.append("")
 
     inputs = [f"fine{index}" for index in range(FINE_UNITS + 1)]

@@ -1,17 +1,19 @@
 * Behavioural stand-ins of the five blocks with known ratio, tap time constant, gain, pole and hysteresis,
 * for the tests of the block benches' measurements.
-* Divider: tap = rail*(ideal_ratio0 + ideal_ratio_step*code) behind a pole of ideal_tap_tau.
+* Divider: tap = rail*(ideal_ratio0 + ideal_ratio_step*code), ideal_tap_share of it at once and the
+* rest behind a pole of ideal_tap_tau.
 * Preamp: outp - outn = ideal_gain*(inp - inn) behind a pole of ideal_pole, 40 fF on inp.
 * Decision: out = 1 below -ideal_hys_input/2 at its input, 0 above +ideal_hys_input/2.
 * Preamp and decision tails: ideal_preamp_tail_drop and ideal_decision_tail_drop below vdd.
 
 .subckt uvmon_divider rail tap trim0 trim1 trim2 trim3 trim4 vdd vss
-.param ideal_ratio0=0.6 ideal_ratio_step=0.0017 ideal_tap_tau=2n
+.param ideal_ratio0=0.6 ideal_ratio_step=0.0017 ideal_tap_tau=2n ideal_tap_share=0
 rload rail vss 47.5k
 bcode code vss v = (v(trim0) > 0.9 ? 1 : 0) + (v(trim1) > 0.9 ? 2 : 0) + (v(trim2) > 0.9 ? 4 : 0) + (v(trim3) > 0.9 ? 8 : 0) + (v(trim4) > 0.9 ? 16 : 0)
 bdrive drive vss v = v(rail)*(ideal_ratio0 + ideal_ratio_step*v(code))
-rtap drive tap 1k
-ctap tap vss {ideal_tap_tau/1k - 40f}
+rtap drive slow 1k
+ctap slow vss {ideal_tap_tau/1k}
+btap tap vss v = ideal_tap_share*v(drive) + (1 - ideal_tap_share)*v(slow)
 rfine0 tap fine0 1
 rfine16 tap fine16 1
 rfine31 tap fine31 1

@@ -29,6 +29,25 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
   groups above the fine string went from a quarter and an eighth of a unit to a quarter and a
   sixteenth, which lowers every trip by about 3 mV and leaves 0.9122 V at code 31 and 0.9899 V at
   code 0 at their worst corners.
+- **The tap's first edge did not follow the code.** The MIM from the rail onto the tap and the floor
+  MIM gave the tap one capacitive share of the rail, about 0.611, while the string's ratio runs from
+  0.602 at code 0 to 0.655 at code 31. The tap's first move on a rail step was +1.2, -2.8 and -6.6 %
+  of its final move at codes 0, 16 and 31 (tt, bench `divider_tap`, first-edge figures), and the rest
+  settled through the mux in 15 to 30 ns, so the delay at 10 mV with 9 uA of bias read 14.55 ns at
+  code 31 at ss_hot against 13.29 ns at code 16 (extracted core, `signoff sim signoff/uvmon.toml delay`
+  on commit 158c626). Trim bits 4, 3 and 2 now switch the lower plates of three MIMs on the tap
+  between the rail and vss, so the share follows the code in groups of four codes. The first edge is
+  then -0.2, -0.3 and -0.9 % at tt and within -1.7 to +0.3 % at the four corners. A first cut with
+  the switched capacitors sized from the nominal parasitics read -1.4 % at code 31 at tt, and they
+  were enlarged by a tenth in area.
+- **Switched plates on vss kicked the tap.** The first cut of the switched tap capacitors put an
+  unselected plate on vss. A code change on an enabled monitor then moved each switched plate by the
+  whole rail, four codes' worth of charge at a boundary of four codes, and more while bit 4 had
+  switched and bits 3 and 2 had not. From 15 to 16 and back with the rail 3 mV above code 15's
+  trip, the tap dipped 9.5 mV at tt and 23.6 mV at ss_cold, and `uv` rose and stayed up (bench
+  `trim_change` on that cut). An unselected plate now sits on a quiet copy of the rail, the rail
+  through about 95 kOhm onto about 1.7 pF of NMOS gate, so every plate stays at the rail's DC level
+  and the tap moves by the code's own step, 1.63 mV at tt.
 - **Recovery after a code change.** The compensation capacitors recharge through the string with about
   20 ns, so the bench holds each code for 150 ns. The trim search's 200 ns of preset covers this.
 
@@ -68,6 +87,31 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
   after `en`. A timer now holds the gain stage at rail-bad for 0.36 to 0.50 us (bench `enable`).
 - **The preamp bench read a gain of 0.107 at ss_cold.** The steered current closed a loop round the
   preamp through the decision stage. The bench holds the decision stage in preset.
+- **Supply current read in the lightest state.** The supply bench read the rail-good state, 60.4 uA
+  at tt. With the rail at 0.90 V it was 64.3 uA and in preset 65.3 uA, over the 63 uA of row
+  `supply_current_margin`, and at 11 uA of bias 70.6 and 71.8 uA, over the specification's 70 uA
+  (bench `supply`, extracted core, commit 158c626). The gain stage's reference branch carried 5 uA
+  in every state, and with the rail bad its load ran saturated into the gain device. In preset the
+  pull-up `xpresetup` fought the gain device, whose gate sat at the balance. The reference branch
+  now runs at half the diode current into a 1:2 PMOS mirror, and preset opens the gain device's
+  source instead of pulling `decide` up, which gives 57.3, 60.9 and 55.9 uA.
+- **Preset lost at ss_cold and after the blanking at ss_hot.** On the schematics at ss_cold the old
+  pull-up did not hold `uv` at 0 in preset with the rail at 0.90 V, and at ss_hot with preset held
+  through the blanking `uv` never fell after it (benches `supply` and `enable`, commit 158c626). With
+  preset held through the blanking `xpresetup` also fought the blanking pull-down, 137 to 301 uA over
+  the corners for about 0.4 us. Preset now has no pull-up of its own, so the blanking's pull-down
+  works against the load's 5 uA alone and wins whatever the devices' strengths, and after the
+  blanking nothing opposes the load.
+- **Cost of the lighter gain stage.** On the schematics at ss_hot, code 31 and 9 uA the half-current
+  reference added 0.22 ns and a 1 um source switch 0.19 ns to the delay of 10.61 ns, because the gain
+  device carries tens of uA while it pulls `decide` down. The switch is 2 um wide, and the switched
+  tap capacitors took more than that off.
+- **Hysteresis centred in its window.** Over the corners, the fast cold crossing and codes 0 and 31 the
+  hysteresis ran from 9.18 mV (ff, -40 C, 1.98 V, code 31) to 17.78 mV (ss_hot, code 0), extracted,
+  and mismatch moved it by about 0.4 mV. It is fixed at the tap, so the rail sees it divided by the
+  code's ratio, 4 % less at code 31 than at code 16. The steered current went from two fifths to
+  four ninths of a unit, a stack of four levels of two units and one level of four, which gives
+  10.35 to 19.93 mV on the schematics.
 - **Tail headroom at ss_cold.** The preamp's outputs sit at 0.67 V there, and a 5T stage with an 80 um
   pair left its tail 0.099 V and 93.8 % of its saturated current. A 120 um pair at L = 0.15 um and bias
   units of L = 1 um leave 0.116 V and 96 %.
@@ -181,6 +225,14 @@ copies that carried wire estimates of 30 fF on each preamp output, 12 fF on `sta
   tail contacts beside them. The delay with this block extracted and the other blocks as schematics is
   9.78 (tt), 8.32 (ss_cold), 11.55 (ss_hot) and 11.78 ns (ff_hot) in `signoff run
   signoff/uvmon_decision.toml`.
+- **Lighter gain stage redrawn.** The reference device is a single finger beside two gain fingers
+  whose sources share `gainfoot`, which runs in first metal over them to the preset switch in the
+  strip column where `xpresetup` stood. The PMOS row is three fingers with `reference` and `decide`
+  straight across the gap from the NMOS contacts. Extraction gives 2.97 fF on `decide` (4.03 fF
+  before), 9.96 fF on `stage`, 10.29 fF on `diode`, 1.60 fF on `gainfoot` and 2.23 fF on
+  `reference`. The hysteresis stack is folded about two vdd contacts, which made the block 2.6 um
+  wider, 33.9 by 36.6 um. The gain fingers' and the switch's N implants, from separate generator
+  calls, stood 0.375 um apart against the 0.38 um of nsdm.1, so the switch sits 0.05 um further out.
 - **Bleed rows of five.** With five bleed fingers a side in two rows of five, neither row can split
   evenly between outp and outn, so the two sides share a centroid at one row spacing only. The rows
   stand 10.32 um apart (eight half pitches), with drains n p p n n on the left and p p p n n on the right.
