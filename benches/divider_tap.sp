@@ -61,9 +61,6 @@ save v(tap) v(rail) i(vrail) v(xdut.fine0) v(xdut.fine16) v(xdut.fine31)
 * SETTLING
 * Settling times run from the middle of the rail edge until the tap stays within
 * 37 %, 10 % or 5 % of the step. The time constant is the 10 % time over ln 10.
-* The first-edge error is the tap's move 1 ns after the rail's edge has ended, against its whole
-* move, less one: the share of the step that the tap's capacitors carry wrongly and the string
-* must settle later. It is negative where the tap moves too little.
 tran 0.05n 940n 0 0.25n
 let edges = vector(3)
 let edges[0] = 20.5n
@@ -73,15 +70,12 @@ let settle37 = vector(3)
 let settle10 = vector(3)
 let settle5 = vector(3)
 let overshoot = vector(3)
-let first_edge = vector(3)
 let window = 0
 while window < 3
   let edge = edges[window]
   let before = edge - 1.5n
-  let first = edge + 1.5n
   let last = edge + 78n
   meas tran tap_start find v(tap) at=$&before
-  meas tran tap_first find v(tap) at=$&first
   meas tran tap_end find v(tap) at=$&last
   let swing = tap_start - tap_end
   let inside = (time gt edge) * (time lt last)
@@ -90,7 +84,6 @@ while window < 3
   let settle10[window] = vecmax((abs(error) gt 0.1) * inside * (time - edge)) * 1e9
   let settle5[window] = vecmax((abs(error) gt 0.05) * inside * (time - edge)) * 1e9
   let overshoot[window] = -vecmin(error * inside) * 100
-  let first_edge[window] = ((tap_start - tap_first) / swing - 1) * 100
   let window = window + 1
 end
 let tau_tap_ns = settle10[0] / ln(10)
@@ -108,10 +101,6 @@ meas tran rail_current avg i(vrail) from=5n to=19n
 let idiv_ua = -rail_current * 1e6
 print tau_tap_ns settle_37_ns settle_10_ns settle_5_ns overshoot_pct idiv_ua
 print tau_c0_ns settle_5_c0_ns overshoot_c0_pct tau_c31_ns settle_5_c31_ns overshoot_c31_pct
-let first_edge_c16_pct = first_edge[0]
-let first_edge_c0_pct = first_edge[1]
-let first_edge_c31_pct = first_edge[2]
-print first_edge_c0_pct first_edge_c16_pct first_edge_c31_pct
 
 * RATIO OF EVERY CODE
 tran 1n 10.68u 0 4n
@@ -153,5 +142,59 @@ let mux_error[1] = abs(mux16)
 let mux_error[2] = abs(mux31)
 let mux_error_mv = vecmax(mux_error) * 1e3 / ratio_c16
 print ratio_c0 ratio_c16 ratio_c31 balance_c16_v step_mv step_min_mv step_max_mv mux_error_mv
+
+* FIRST EDGE AND TAIL
+* Codes 0, 16 and 31, each from its settled state, the rail falling 10 mV in 1 ns at 20 ns. The final
+* tap is its share of the rail before the edge applied to the rail after it, because the tap carries
+* no DC current, so a slow tail counts as well. The first-edge error is the tap's move 1 ns after the
+* rail's edge has ended against that final move, less one, and is negative where the tap moves too
+* little. The tail is the share of the final move still to come 100 ns and 300 ns after the edge.
+setplot const
+let tail_codes = vector(3)
+let tail_codes[1] = 16
+let tail_codes[2] = 31
+let first_edge = vector(3)
+let tail_100 = vector(3)
+let tail_300 = vector(3)
+let tail_supply = @vvdd[dc]
+let window = 0
+while window < 3
+  let code = tail_codes[window]
+  let level0 = tail_supply*(code - 2*floor(code/2))
+  let level1 = tail_supply*(floor(code/2) - 2*floor(code/4))
+  let level2 = tail_supply*(floor(code/4) - 2*floor(code/8))
+  let level3 = tail_supply*(floor(code/8) - 2*floor(code/16))
+  let level4 = tail_supply*floor(code/16)
+  alter vstep0 pwl = [ 0 $&level0 1u $&level0 ]
+  alter vstep1 pwl = [ 0 $&level1 1u $&level1 ]
+  alter vstep2 pwl = [ 0 $&level2 1u $&level2 ]
+  alter vstep3 pwl = [ 0 $&level3 1u $&level3 ]
+  alter vstep4 pwl = [ 0 $&level4 1u $&level4 ]
+  alter vrail pwl = [ 0 0.957 20n 0.957 21n 0.947 1u 0.947 ]
+  tran 0.05n 330n 0 0.25n
+  meas tran tap_before find v(tap) at=19n
+  meas tran rail_before find v(rail) at=19n
+  meas tran rail_after find v(rail) at=320n
+  meas tran tap_first find v(tap) at=22n
+  meas tran tap_later find v(tap) at=120.5n
+  meas tran tap_last find v(tap) at=320.5n
+  let tap_final = tap_before*rail_after/rail_before
+  let move = tap_before - tap_final
+  let first_edge[window] = ((tap_before - tap_first)/move - 1)*100
+  let tail_100[window] = (tap_later - tap_final)/move*100
+  let tail_300[window] = (tap_last - tap_final)/move*100
+  let window = window + 1
+end
+let first_edge_c0_pct = first_edge[0]
+let first_edge_c16_pct = first_edge[1]
+let first_edge_c31_pct = first_edge[2]
+let tail_100ns_c0_pct = tail_100[0]
+let tail_100ns_c16_pct = tail_100[1]
+let tail_100ns_c31_pct = tail_100[2]
+let tail_300ns_c0_pct = tail_300[0]
+let tail_300ns_c16_pct = tail_300[1]
+let tail_300ns_c31_pct = tail_300[2]
+print first_edge_c0_pct first_edge_c16_pct first_edge_c31_pct
+print tail_100ns_c0_pct tail_100ns_c16_pct tail_100ns_c31_pct tail_300ns_c0_pct tail_300ns_c16_pct tail_300ns_c31_pct
 .endc
 .end

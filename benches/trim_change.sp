@@ -47,13 +47,53 @@ if trip_ok gt 0
   let change_flips = (uv_up gt change_half) + (uv_back gt change_half)
   let tap_dip_mv = (tap_at_15 - tap_low)*1e3
   let tap_step_mv = (tap_at_16 - tap_at_15)*1e3
-  if uv_before gt change_half
+  set change_s_before = "$&uv_before"
+  set change_s_half = "$&change_half"
+  set change_s_flips = "$&change_flips"
+  set change_s_dip = "$&tap_dip_mv"
+  set change_s_step = "$&tap_step_mv"
+  set change_s_trip = "$&trip_v"
+  destroy all
+
+* FALLING TRIP AT CODE 8
+* Code 8, with bits 4 and 2 on the quiet node, gave the largest tail at ss_cold of codes 0, 8, 16 and 24.
+  alter vchange4 pwl = [ 0 0 1 0 ]
+  alter vchange3 pwl = [ 0 0 1 0 ]
+  alter vchange2 pwl = [ 0 0 1 0 ]
+  alter vchange1 pwl = [ 0 0 1 0 ]
+  alter vchange0 pwl = [ 0 0 1 0 ]
+  alter vcode2 dc = 0
+  alter vcode1 dc = 0
+  alter vcode0 dc = 0
+end
+let change_ok = trip_ok
+let trip_lo = 0.9208
+let trip_hi = 1.0208
+.endc
+.include trip_search.spice
+
+* DROP ONTO THE TRIP
+* The rail falls in 1 ns from 1.10 V to 2 mV above that trip. The unselected plates follow the rail
+* slowly through the quiet node, so the tap's tail must not flag it.
+.control
+if change_ok*trip_ok gt 0
+  let drop_level = trip_v + 0.002
+  alter vrail pwl = [ 0 1.10 2u 1.10 2.001u $&drop_level 5u $&drop_level ]
+  tran 0.2n 5u 0 0.5n
+  let drop_half = v(vdd)[0]/2
+  meas tran drop_uv max v(uv) from=2u to=5u
+  let drop_flags = drop_uv gt drop_half
+  let change_before = $change_s_before
+  let change_half = $change_s_half
+  if change_before gt change_half
     echo "Error: trim change: uv was not at rail-good before the first change"
   else
-    echo "vth_fall_v = $&trip_v"
-    echo "tap_step_mv = $&tap_step_mv"
-    echo "tap_dip_mv = $&tap_dip_mv"
-    echo "flips = $&change_flips"
+    echo "vth_fall_v = $change_s_trip"
+    echo "vth_fall_code8_v = $&trip_v"
+    echo "tap_step_mv = $change_s_step"
+    echo "tap_dip_mv = $change_s_dip"
+    echo "flips = $change_s_flips"
+    echo "drop_flags = $&drop_flags"
   end
 end
 .endc

@@ -9,8 +9,8 @@ review of the first complete schematics, which ran more cases with ``signoff sim
 of the rebuilt decision stage before it was drawn, R17 and R18 in a review of the trim FSM's RTL,
 R19 to R22 in a review of the signed-off tree on its extracted core, R23 to R25 in a review of
 the fast chain's schematics before they were drawn, R26 to R30 in a review of the fast chain on its
-extracted core away from the rail-good state, code 16 and 10 uA of bias, and R31 in a review of the
-plan that answered them.
+extracted core away from the rail-good state, code 16 and 10 uA of bias, R31 in a review of the
+plan that answered them, and R32 in a review of the switched tap capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,7 @@ plan that answered them.
      - low
      - Trim bits 4, 3 and 2 switch the lower plates of three MIMs on the tap between the rail and a
        quiet copy of it, so the tap's capacitive share follows the code in groups of four codes. The
-       divider bench prints the first-edge error at codes 0, 16 and 31.
+       divider bench prints the first-edge error and the tail at codes 0, 16 and 31.
      - rows ``delay_end_codes`` (at most 15 ns at codes 0 and 31 with 9 uA, every corner) and
        ``delay_high_rail_end_codes``, first-edge figures of bench ``divider_tap``
    * - R30
@@ -318,10 +318,23 @@ plan that answered them.
        new trip dipped the tap by 11.2 mV at tt against a step of 1.63 mV, and 25.1 mV at ss_cold,
        where the rail-powered pull-ups were slower than the pull-downs. ``uv`` rose and stayed at 1.
      - medium
-     - The plates switch between the rail and a quiet copy of it (the rail through about 95 kOhm onto
-       about 1.7 pF), which sits at the rail's DC level, so a code change moves no plate. The same
-       cases then move the tap by the code's step alone and never flag, also with bit 4 switched 2 ns
-       late.
-     - review deck of code changes, run once on the schematics (not in CI); the trim FSM changes the
-       code only with preset held (bench ``monitor``)
+     - The plates switch between the rail and a quiet copy of it (the rail through a res_high_po onto
+       about 1.7 pF of NMOS gate), which sits at the rail's DC level, so a code change moves no plate.
+       The same cases then move the tap by the code's step alone and never flag, also with bit 4
+       switched 2 or 5 ns late.
+     - bench ``trim_change`` (15 to 16 and back, preset low, the rail 3 mV above code 15's trip), row
+       ``trim_change``, which counted 1 case at tt and 2 at ss_cold on the first cut
+   * - R32
+     - With a quiet node of about 160 ns, a rail drop in 1 ns from 1.10 V to 2.0 mV above the falling
+       trip latched ``uv`` at code 8 at ss_cold: the quiet node dragged the tap 2.35 mV (at the rail)
+       below its final value 78 ns after the edge and 0.82 mV after 300 ns. At code 0 a 1 us rail ramp
+       released ``uv`` 3 to 5 mV below the rising trip. The divider bench read its first edge against
+       the tap 78 ns after the edge, inside that tail.
+     - medium
+     - The quiet resistor went from 100 to 1000 um, about 1.6 us, and the tap capacitor from 17.4 to
+       17.2 um. Both cases then hold. The divider bench reads the first edge and the tail at 100 and
+       300 ns against the tap's DC share of the new rail.
+     - row ``drop_onto_trip`` (bench ``trim_change``: 1.10 V to 2 mV above code 8's trip, every
+       corner), first-edge and tail figures of bench ``divider_tap``; the ramp case was run once on
+       the schematics (not in CI)
 

@@ -286,6 +286,17 @@ def trim_change_to_a_trip_above_the_rail():
 
 
 @test
+def drop_onto_the_trip_with_and_without_a_tail():
+    # A 150 mV drop behind a 100 ns pole lags by up to 150 mV less the edge's share; a coefficient of
+    # 0.05 raises the trip by several mV for some 100 ns, above the landing 2 mV over it.
+    values = run_deck.figures(plain_deck("trim_change.sp", stand_in()), ["drop_flags", "vth_fall_code8_v"])
+    assert values["drop_flags"] == 0, values
+    near(values["vth_fall_code8_v"], 0.994 - 8*0.0026, 0.25e-3)
+    values = run_deck.figures(plain_deck("trim_change.sp", stand_in(ideal_tail_coeff=0.05)), ["drop_flags", "flips"])
+    assert values["drop_flags"] == 1 and values["flips"] == 0, values
+
+
+@test
 def trim_change_fails_on_a_stuck_flag():
     fails(plain_deck, "trim_change.sp", stand_in(ideal_fall0=-1))
 
@@ -363,17 +374,21 @@ def ramp_through_pole(time, tau, edge=1.0):
 
 
 @test
-def divider_tap_first_edge_short_and_long():
-    # Read 1.5 ns after the middle of the 1 ns edge against the tap 78 ns after it, with 3 % of the
-    # step behind a 20 ns pole: -2.72 % when the fast share is 0.97, +2.72 % when it is 1.03.
-    first, last = ramp_through_pole(2.0, 20.0), ramp_through_pole(78.5, 20.0)
-    names = ["first_edge_c0_pct", "first_edge_c16_pct", "first_edge_c31_pct"]
+def divider_tap_first_edge_and_tail_short_and_long():
+    # With 3 % of the step behind a 200 ns pole, the tap has moved 97 % and the pole's share of its 3 %
+    # 1.5 ns after the middle of the 1 ns edge, and 3 % of the step waits behind the pole at 100 and
+    # 300 ns as e^(-t/200 ns) of it. A share of 1.03 gives each figure with the opposite sign.
+    first = ramp_through_pole(2.0, 200.0)
+    later, last = ramp_through_pole(100.5, 200.0), ramp_through_pole(300.5, 200.0)
     for share in (0.97, 1.03):
-        values = run_deck.figures(plain_deck("divider_tap.sp", stand_in(BLOCKS, ideal_tap_share=share, ideal_tap_tau="20n")),
+        names = [f"{figure}_c{code}{unit}" for figure, unit in (("first_edge", "_pct"), ("tail_100ns", "_pct"),
+                                                                 ("tail_300ns", "_pct")) for code in (0, 16, 31)]
+        values = run_deck.figures(plain_deck("divider_tap.sp", stand_in(BLOCKS, ideal_tap_share=share, ideal_tap_tau="200n")),
                                   names)
-        expected = ((share + (1 - share)*first)/(share + (1 - share)*last) - 1)*100
-        for name in names:
-            near(values[name], expected, 0.1)
+        for code in (0, 16, 31):
+            near(values[f"first_edge_c{code}_pct"], -(1 - share)*(1 - first)*100, 0.05)
+            near(values[f"tail_100ns_c{code}_pct"], (1 - share)*(1 - later)*100, 0.05)
+            near(values[f"tail_300ns_c{code}_pct"], (1 - share)*(1 - last)*100, 0.05)
 
 
 @test

@@ -33,7 +33,7 @@ SWITCH_REASONS = [
 COMPENSATION = [
     ("low", "rail", "fine8", 9.0, "lower half of the fine string"),
     ("high", "rail", "fine24", 9.0, "upper half of the fine string"),
-    ("tap", "rail", "tap", 17.4, "with the floor and the switched capacitors, a little under the string's ratio at every code"),
+    ("tap", "rail", "tap", 17.2, "with the floor and the switched capacitors, a little under the string's ratio at every code"),
     ("floor", "tap", "vss", 11.6, "holds the tap against the preamp pair's gates when the supply steps"),
 ]
 
@@ -43,7 +43,7 @@ COMPENSATION = [
 SWITCHED = [(4, 3.73), (3, 2.6), (2, 1.79)]
 SWITCH_WIDTH = 4.0
 # Quiet copy of the rail: res_high_po W and L in um, and NMOS gate capacitors W and L in um
-QUIET_RESISTOR = (0.35, 100.0)
+QUIET_RESISTOR = (0.35, 1000.0)
 QUIET_CAPACITORS = [(10.0, 10.0), (10.0, 10.0)]
 
 # WIRE ESTIMATES IN FF
@@ -122,12 +122,12 @@ def netlist():
     out.append("* the tap. Plates switched to vss instead kicked it by up to four codes' worth and latched a false")
     out.append("* uv on an enabled monitor. The switches are PMOS in a well on the rail, without body effect.")
     width, length = QUIET_RESISTOR
-    out.append(f"xrquiet quiet rail vss sky130_fd_pr__res_high_po w={width:g} l={length:g}  ; about 95 kOhm")
+    out.append(f"xrquiet quiet rail vss sky130_fd_pr__res_high_po w={width:g} l={length:g}  ; about 0.93 MOhm")
     for index, (width, length) in enumerate(QUIET_CAPACITORS):
         area = width * 0.29
         out.append(f"xcquiet{index + 1} vss quiet vss vss sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} "
                    f"ad={area:.4g} as={area:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
-                   + ("  ; gate capacitors, about 160 ns with the resistor" if index == 0 else ""))
+                   + ("  ; gate capacitors, about 1.6 us with the resistor" if index == 0 else ""))
     for bit, side in SWITCHED:
         plate = f"plate{bit}"
         out.append(f"xcswitched{bit} tap {plate} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}  ; bit {bit}")

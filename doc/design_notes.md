@@ -48,6 +48,18 @@ Short notes on what failed during design, why, and what fixed it. Figures are fr
   `trim_change` on that cut). An unselected plate now sits on a quiet copy of the rail, the rail
   through about 95 kOhm onto about 1.7 pF of NMOS gate, so every plate stays at the rail's DC level
   and the tap moves by the code's own step, 1.63 mV at tt.
+- **A tail from the quiet node.** With a 17.4 um tap capacitor and a quiet node of about 160 ns, a
+  rail drop in 1 ns from 1.10 V to 2 mV above the falling trip latched `uv` at code 8 at ss_cold,
+  and at code 0 a 1 us rail ramp released `uv` 3 to 5 mV below the rising trip there. After a large
+  step the quiet node follows the rail for some hundreds of ns and drags the tap through the
+  unselected plates while the string pulls it back, a tail of 1 to 2 mV at the rail that the
+  first-edge figure, read against the tap 78 ns after the edge, did not see. The high MIM corner
+  adds about 0.8 % of share at ss_cold as well. The quiet resistor is now 1000 um long, about
+  1.6 us, and the tap capacitor 17.2 um. The same cases then hold (review decks at ss_cold, not in
+  CI), and bench `trim_change` drops the rail from 1.10 V to 2 mV above code 8's trip at every corner,
+  which flagged at ss_cold with the 160 ns node. The divider bench now reads the first edge and the
+  tail at 100 and 300 ns against the tap's DC share of the new rail, from a settled start at each
+  code. The delay at 10 mV rose by about 0.2 ns.
 - **Recovery after a code change.** The compensation capacitors recharge through the string with about
   20 ns, so the bench holds each code for 150 ns. The trim search's 200 ns of preset covers this.
 
