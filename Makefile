@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
-BENCHES := threshold delay hysteresis supply supply_step monitor enable preamp divider divider_tap decision model fsm fsm_reset flow
+BENCHES := threshold delay hysteresis supply supply_step trim_change monitor enable preamp divider divider_tap decision model fsm fsm_reset flow
 DRAWN := uvmon_buffer uvmon_preamp uvmon_decision
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

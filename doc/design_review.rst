@@ -147,7 +147,7 @@ plan that answered them, and R32 in a review of the switched tap capacitors.
      - medium
      - None in the circuit, because the monitor has no supply detector of its own (it has no
        self-biased block). ``en`` must stay low until the supply is within 1.62 to 1.98 V, as the port
-       table says, and ``uv`` is valid 0.5 us after ``en`` rises.
+       table says, and ``uv`` is valid 0.5 us after ``en`` rises (0.75 us since R27).
      - bench ``enable`` (``en`` rising with the supply in range). The ramp decks were run once on the
        schematics and are not in CI.
 
@@ -228,7 +228,8 @@ plan that answered them, and R32 in a review of the switched tap capacitors.
        1.98 V), with 5 of 6 mismatch samples outside row ``mismatch``.
      - high
      - preset joins ``stage`` to ``diode`` through a W 1 um NMOS instead of pulling ``stage`` to ground,
-       and pulls ``decide`` up through a W 1 um PMOS, so the released stage starts from its balance.
+       and pulls ``decide`` up through a W 1 um PMOS (since R26 it opens the gain device's source
+       instead), so the released stage starts from its balance.
        Extracted, the trimmed thresholds lie within 0.9496 to 0.9531 V and the FSM ends on code 15 at
        0.9512 V at tt (CI run of 24076c4).
      - bench ``supply_step`` (preset released 1 mV above and 1 mV below the falling trip), row
@@ -260,7 +261,8 @@ plan that answered them, and R32 in a review of the switched tap capacitors.
      - The supply bench read the rail-good state only. Code 16 at tt, each state averaged over 3 us of
        a transient: 60.39 uA with the rail good, 64.27 uA with it at 0.90 V and 65.34 uA in preset at
        10 uA of bias, against the 63 uA of row ``supply_current_margin``, and 70.61 and 71.84 uA at
-       11 uA, over the specification's 70 uA. The gain stage's reference branch carried 5 uA in every
+       11 uA, over the specification's 70 uA (commit 158c626, extracted core at 10 uA and schematics at
+       11 uA). The gain stage's reference branch carried 5 uA in every
        state, its load ran saturated into the gain device with the rail bad, and in preset the
        pull-up ``xpresetup`` fought the gain device, whose gate sat at the balance.
      - high

@@ -339,17 +339,26 @@ the planted fault `preamp_bleed_via` of the model's untrimmed-trip row.
 
 ## Open points
 
-- The 20 trimmed mismatch samples of row `mismatch` lie within 0.9502 to 0.9525 V at tt (CI run of
-  commit 24076c4), and 200 samples within 0.9499 to 0.9526 V (`make mismatch` on the same commit).
-- The untrimmed trip at code 16 spreads with a sigma of 9.5 mV over those 200 samples, against
+- The 20 trimmed mismatch samples of row `mismatch` lie within 0.9502 to 0.9526 V at tt (sign-off run
+  of commit deade2e). Over 200 samples (`make mismatch` on the
+  same commit) they lie within 0.9500 to 0.9526 V, on codes 6 to 27.
+- The untrimmed trip at code 16 spreads with a sigma of 9.8 mV over those 200 samples, against
   6.3 mV with the 120 um decision pair and the 5 mV of the plan. The trim still reaches about 3.9
-  sigma below the mean and 4.6 above it (design review, R25).
-- The hysteresis spreads from 9.38 mV (ff, -40 C, 1.98 V) to 17.38 mV (ss_hot, a mismatch sample) in
-  the same run, from the weak-inversion factor of absolute temperature. The narrowest case is about
-  two steps of the trip search above the 9 mV limit.
-- The supply current at tt is 60.4 uA at 10 uA of bias and scales with the bias current, to 72.3 uA
-  at 12 uA. At 12 uA and ss_cold preset no longer holds `uv` at 0 against a tap 15 mV low. Its cause
-  was not traced. Preset holds at every corner from 9 to 11 uA (bias run and CI run in the
-  datasheet).
+  sigma below the mean and 4.3 above it (design review, R25).
+- The hysteresis spreads from 9.96 mV (ff, -40 C, 1.98 V, code 31) to 19.34 mV (ss_hot, code 0) over
+  the corners, the end codes and the bias range, and to 19.14 mV over 20 mismatch samples at ss_hot
+  (sign-off run of deade2e), from the weak-inversion factor of absolute temperature and the code's
+  ratio. It sits near the middle of its window now, with about 1 mV at each end once mismatch is
+  counted (`make hysteresis-mismatch`, corners notes). A hysteresis that follows temperature less
+  would widen both margins.
+- The supply current is largest with the rail bad, 60.9 uA at tt and 66.9 uA at 11 uA. The gain
+  stage's load still runs saturated into its pull-down there. At 12 uA it reaches
+  72.9 uA at tt (bias run in the datasheet), so the bias current must stay within 9 to 11 uA.
 - `en` must stay low until the supply is in range. A supply ramp with `en` high can release the
   wake-up timer before the tap has settled (design review, R16).
+- The quiet node of the switched tap capacitors lags a moving rail by its slope times about 1.6 us,
+  so a trim change while the rail moves kicks the tap by a switched capacitor's share of that lag.
+  By estimate, not simulated, that is up to about 0.45 mV at the tap for 10 mV/us. The trim FSM
+  changes the code with the rail held still.
+- The preamp's gain at ff_hot read 1.563 against 1.57 before the hysteresis current grew, and the
+  decision tail at 11 uA at ss_cold 0.964 against 0.965, with the limits at 1.5 and 0.95.
