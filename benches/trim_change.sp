@@ -13,8 +13,8 @@ alter vcode1 dc = 1
 alter vcode2 dc = 1
 alter vcode3 dc = 1
 let trip_edge = 1
-let trip_lo = 0.9026
-let trip_hi = 1.0026
+let trip_lo = 0.950 + 0.0026*(16 - 15) - 0.05
+let trip_hi = 0.950 + 0.0026*(16 - 15) + 0.05
 let trip_offset = 0.06
 let trip_settle = 0.5u
 let trip_hold = 3u
@@ -25,7 +25,7 @@ let trip_limit = 14
 
 * CODE CHANGES 3 MV ABOVE THAT TRIP
 * The rail comes down from 60 mV above and settles, the code goes to 16 at 3 us and back to 15 at
-* 5 us with preset low. A case is a change after which uv rises above half the supply.
+* 5 us with preset low. A case is a change after which uv is above half the supply.
 .control
 if trip_ok gt 0
   let change_level = trip_v + 0.003
@@ -67,8 +67,8 @@ if trip_ok gt 0
   alter vcode0 dc = 0
 end
 let change_ok = trip_ok
-let trip_lo = 0.9208
-let trip_hi = 1.0208
+let trip_lo = 0.950 + 0.0026*(16 - 8) - 0.05
+let trip_hi = 0.950 + 0.0026*(16 - 8) + 0.05
 .endc
 .include trip_search.spice
 

@@ -132,9 +132,9 @@ def netlist():
         plate = f"plate{bit}"
         out.append(f"xcswitched{bit} tap {plate} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}  ; bit {bit}")
         out.append(mos(f"xmplaterail{bit}", plate, f"trim{bit}_b", "rail", "rail", "pfet", SWITCH_WIDTH,
-                       "a few kOhm at ss_cold"))
+                       "wide, because the rail is its only gate drive"))
         out.append(mos(f"xmplatequiet{bit}", plate, f"trim{bit}", "quiet", "rail", "pfet", SWITCH_WIDTH,
-                       "a few kOhm at ss_cold"))
+                       "wide, because the rail is its only gate drive"))
     out.append("")
 
     inputs = [f"fine{index}" for index in range(FINE_UNITS + 1)]

@@ -34,7 +34,7 @@ divider's tap, three of them switched by the upper trim bits, carry a fast rail 
 string's ratio at every code. After `en` rises a blanking holds `uv` at 1 for 0.35 to 0.57 us while the
 preamp settles, and then the rising trip is in force, so a rail inside the hysteresis band stays
 flagged until it rises past the rising trip. `uv` is valid 0.75 us after `en` (bench `enable`,
-sign-off run below).
+extracted, sign-off run below).
 
 ## Results
 

@@ -239,7 +239,7 @@ review, R29). A trim change on an enabled monitor moves no switched plate, so th
 code's own step: from code 15 to 16 and back with the rail 3 mV above code 15's trip, the tap steps
 1.64, 1.65, 1.64 and 1.63 mV at tt, ss_cold, ss_hot and ff_hot and `uv` stays at 0, and a rail falling
 in 1 ns from 1.10 V to 2 mV above code 8's trip is not flagged at any corner (bench `trim_change`,
-sign-off run).
+extracted, sign-off run).
 
 ### Bias current
 
