@@ -4,14 +4,15 @@ export TMPDIR ?= /tmp
 
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
-BENCHES := threshold delay hysteresis supply supply_step trim_change monitor enable preamp divider divider_tap decision model fsm fsm_reset flow
+BENCHES := threshold delay hysteresis supply supply_step trim_change monitor enable preamp divider divider_tap decision model fsm fsm_reset flow \
+  ov_threshold ov_delay ov_hysteresis ov_enable window_supply
 DRAWN := uvmon_buffer uvmon_preamp uvmon_decision
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= 8
 
-.PHONY: all fsm rtl-check layout layout-images test monitor check crossings hysteresis-mismatch cpu-times model-params mismatch clean
+.PHONY: all fsm rtl-check layout layout-images test monitor check crossings hysteresis-mismatch ov-hysteresis-mismatch cpu-times model-params mismatch clean
 
 all: fsm layout
 
@@ -52,18 +53,18 @@ monitor: fsm layout
 	signoff sim signoff/uvmon.toml monitor --corner tt
 
 # EVERYTHING THAT CI RUNS
-# The drawn blocks are signed off side by side, each on one core, because their KLayout DRC must
-# run on one thread.
+# The drawn blocks are signed off beside the monitor, each on one core, because their KLayout DRC must
+# run on one thread. They finish long before the monitor, so it keeps every core.
 check: fsm rtl-check test layout
-	signoff run signoff/uvmon.toml
 	mkdir -p build/signoff
 	for block in $(DRAWN); do signoff run -j 1 signoff/$$block.toml > build/signoff/$$block.log 2>&1 & done; \
-	status=0; for block in $(DRAWN); do wait -n || status=1; done; \
+	status=0; signoff run -j $(JOBS) signoff/uvmon.toml || status=1; \
+	for block in $(DRAWN); do wait -n || status=1; done; \
 	for block in $(DRAWN); do cat build/signoff/$$block.log; done; exit $$status
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ff_cold,ss_cold_low_rc,ss_hot_high_rc,ff_hot_high_rc
-CROSSING_BENCHES := divider_tap preamp decision delay hysteresis enable supply_step
+CROSSING_BENCHES := divider_tap preamp decision delay hysteresis enable supply_step ov_delay ov_hysteresis ov_enable
 
 crossings: fsm layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
@@ -72,6 +73,11 @@ crossings: fsm layout
 # 20 samples at code 31 and 20 at code 16, fast at -40 C and 1.98 V, with every row of the bench there.
 hysteresis-mismatch: fsm layout
 	signoff sim benches/crossings.toml hysteresis --corner ff_cold --samples 20 -j $(JOBS) --out build/hysteresis_mismatch
+
+# OVERVOLTAGE HYSTERESIS OVER MISMATCH AT BOTH ENDS, OUTSIDE CI
+# 20 samples at code 31 fast at -40 C and 1.98 V, and at code 0 at ss_hot, where it is widest.
+ov-hysteresis-mismatch: fsm layout
+	signoff sim benches/crossings.toml ov_hysteresis --corner ff_cold,ss_hot --samples 20 -j $(JOBS) --out build/ov_hysteresis_mismatch
 
 # CPU SECONDS OF ONE SIMULATION OF EACH BENCH AT TT
 cpu-times: fsm layout

@@ -7,7 +7,7 @@ vdecision vdd_decision 0 {vdd}
 * BIAS
 .param ibias_a = 10u
 ibias ibias 0 {ibias_a}
-xbias ibias en pbias nbias vdd 0 uvmon_bias
+xbias ibias en 0 pbias nbias pbias_ovp pbias_ovd ov_on vdd 0 uvmon_bias
 
 * CONTROLS
 * Disabled until 1 us, then preset until 4 us with the tap below the reference.
@@ -28,7 +28,7 @@ rref ref_source vref 1k
 * CHAIN
 xpreamp tap vref outp outn pbias nbias vdd 0 uvmon_preamp
 xdecision outp outn cmp preset en pbias vdd_decision 0 uvmon_decision
-xbuffer cmp uv vdd 0 uvmon_buffer
+xbuffer cmp vdd uv vdd 0 uvmon_buffer
 cuv uv 0 10f
 xload uv 0 0 vdd vdd uv_load sky130_fd_sc_hd__inv_1
 

@@ -26,7 +26,7 @@ if trip_ok gt 0
   let enable_low = trip_v - 0.020
   alter vrail pwl = [ 0 $&enable_low 5u $&enable_low ]
   alter ven_level pwl = [ 0 0 2u 0 2.001u 1 5u 1 ]
-  tran 0.1n 5u 0 0.5n
+  tran 0.1n 5u 0 2n
   let enable_half = v(vdd)[0]/2
   meas tran enable_edge when v(en)=$&enable_half rise=1
   meas tran uv_lowest min v(uv) from=$&enable_edge to=5u
@@ -37,7 +37,7 @@ if trip_ok gt 0
 * WAKE-UP 50 MV ABOVE THE FALLING TRIP
   let enable_high = trip_v + 0.050
   alter vrail pwl = [ 0 $&enable_high 5u $&enable_high ]
-  tran 0.1n 5u 0 0.5n
+  tran 0.1n 5u 0 2n
   let enable_half = v(vdd)[0]/2
   meas tran enable_edge when v(en)=$&enable_half rise=1
   meas tran wake_edge when v(uv)=$&enable_half fall=1 from=$&enable_edge
@@ -51,14 +51,14 @@ if trip_ok gt 0
 * reads it good, and en is pulsed low for 100 ns. uv is read 3 us after en rises.
   let enable_band = trip_v + 0.005
   alter vrail pwl = [ 0 $&enable_band 5u $&enable_band ]
-  tran 0.1n 5u 0 0.5n
+  tran 0.1n 5u 0 2n
   meas tran band_after_off find v(uv) at=5u
   let band_off_ratio = band_after_off/v(vdd)[0]
   set enable_s_band_off = "$&band_off_ratio"
   destroy all
   alter vrail pwl = [ 0 $&enable_high 0.5u $&enable_high 1.5u $&enable_band 8u $&enable_band ]
   alter ven_level pwl = [ 0 1 4u 1 4.001u 0 4.1u 0 4.101u 1 8u 1 ]
-  tran 0.1n 8u 0 0.5n
+  tran 0.1n 8u 0 2n
   meas tran band_before_pulse find v(uv) at=4u
   meas tran band_after_pulse find v(uv) at=7.1u
   let band_before_ratio = band_before_pulse/v(vdd)[0]
@@ -73,7 +73,7 @@ if trip_ok gt 0
   alter vrail pwl = [ 0 $&trip_v 5u $&trip_v ]
   alter ven_level pwl = [ 0 0 2u 0 2.001u 1 5u 1 ]
   alter vpreset_level pwl = [ 0 1 5u 1 ]
-  tran 0.1n 5u 0 0.5n
+  tran 0.1n 5u 0 2n
   let enable_half = v(vdd)[0]/2
   meas tran enable_edge when v(en)=$&enable_half rise=1
   meas tran blank_edge when v(uv)=$&enable_half fall=1 from=$&enable_edge

@@ -17,8 +17,11 @@ vrail rail_source 0 pwl(0 1.0 1u 1.0)
 rrail rail_source rail 1
 
 * MONITOR
-xdut rail vref ibias en trim0 trim1 trim2 trim3 trim4 preset uv vdd 0 uvmon
+xdut rail vref ibias en en_ov trim0 trim1 trim2 trim3 trim4 trim_ov0 trim_ov1 trim_ov2 trim_ov3 trim_ov4
++ preset preset_ov uv ov vdd 0 uvmon
 
-* OUTPUT LOAD
+* OUTPUT LOADS
 cuv uv 0 10f
 xload uv 0 0 vdd_logic vdd_logic uv_load sky130_fd_sc_hd__inv_1
+cov ov 0 10f
+xload_ov ov 0 0 vdd_logic vdd_logic ov_load sky130_fd_sc_hd__inv_1

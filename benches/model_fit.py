@@ -4,8 +4,8 @@ import math
 
 from run_deck import BenchError
 
-EDGE_NS = 1.0     # fall time of the rail step
-ABOVE_V = 0.050   # start of the step above the falling trip
+EDGE_NS = 1.0     # edge of the rail step
+START_V = 0.050   # start of the step before the trip that it crosses
 FIT_OVERDRIVES = (0.005, 0.020, 0.050)
 
 
@@ -21,12 +21,13 @@ def ramp_integral(time, slope, knee):
 def model_delay(overdrive, fixed, charge, knee):
     """Delay of the model from the middle of the bench's edge, as uvmon_model.sv integrates it (ns).
 
-    The rail falls linearly from ABOVE_V above the trip to overdrive below it in EDGE_NS. The slow node
-    integrates max(v_od + knee, 0) from the crossing, and uv follows fixed ns after the integral reaches
+    The rail moves linearly from START_V before the trip to overdrive past it in EDGE_NS, falling through
+    the undervoltage trip or rising through the overvoltage one. The slow node integrates
+    max(v_od + knee, 0) from the crossing, and the flag follows fixed ns after the integral reaches
     charge. Infinite where the final drive is not positive.
     """
-    slope = (ABOVE_V + overdrive) / EDGE_NS
-    remaining = EDGE_NS * overdrive / (ABOVE_V + overdrive)
+    slope = (START_V + overdrive) / EDGE_NS
+    remaining = EDGE_NS * overdrive / (START_V + overdrive)
     crossing = EDGE_NS - remaining
     in_ramp = ramp_integral(remaining, slope, knee)
     if in_ramp >= charge:
@@ -63,8 +64,8 @@ def fit_delay(delays):
         # delay = fixed + EDGE_NS/2 + (charge - ramp_part)/(od + knee) - ramp_start_part, per point
         rows = []
         for overdrive in (low_od, high_od):
-            slope = (ABOVE_V + overdrive) / EDGE_NS
-            remaining = EDGE_NS * overdrive / (ABOVE_V + overdrive)
+            slope = (START_V + overdrive) / EDGE_NS
+            remaining = EDGE_NS * overdrive / (START_V + overdrive)
             drive = overdrive + knee
             offset = EDGE_NS / 2 - ramp_integral(remaining, slope, knee) / drive
             rows.append((1.0 / drive, offset, delays[overdrive]))
@@ -102,29 +103,51 @@ def fit_delay(delays):
     return fixed, charge, knee
 
 
-def fit_trips(falling, rising_16):
-    """Trip curve and hysteresis from the falling trips at codes 0, 16 and 31 and the rising trip at 16 (V).
+def trip_curve(trips, kind):
+    """Center, step and bow of center - step*(code - 16) + bow*(code - 16)^2 through codes 0, 16 and 31 (V).
 
-    The falling trip is center - step*(code - 16) + bow*(code - 16)^2 through the three codes. The curve
-    must fall at every code.
+    A higher code taps the string lower, so the curve must fall at every code in both channels.
     """
-    if sorted(falling) != [0, 16, 31]:
-        raise BenchError(f"the trip fit needs the falling trips at codes 0, 16 and 31, got {sorted(falling)}")
-    for value in list(falling.values()) + [rising_16]:
-        if not isinstance(value, (int, float)) or not 0.5 < value < 1.5:
-            raise BenchError(f"trip {value} is not a rail voltage")
-    center = falling[16]
-    above, below = falling[0] - center, falling[31] - center
+    if sorted(trips) != [0, 16, 31]:
+        raise BenchError(f"the trip fit needs the {kind} trips at codes 0, 16 and 31, got {sorted(trips)}")
+    center = trips[16]
+    above, below = trips[0] - center, trips[31] - center
     step = (225 * above - 256 * below) / (16 * 225 + 15 * 256)
     bow = (above - 16 * step) / 256
     if min(step - 2 * bow * (code - 16) for code in (0, 31)) <= 0:
-        raise BenchError(f"the falling trip does not fall at every code: {falling}")
+        raise BenchError(f"the {kind} trip does not fall at every code: {trips}")
+    return center, step, bow
+
+
+def rail_voltages(trips):
+    for value in trips:
+        if not isinstance(value, (int, float)) or not 0.5 < value < 1.5:
+            raise BenchError(f"trip {value} is not a rail voltage")
+
+
+def fit_trips(falling, rising_16):
+    """Undervoltage trip curve and hysteresis from the falling trips at codes 0, 16 and 31 and the rising
+    trip at 16 (V). The rising trip must lie above the falling one."""
+    rail_voltages([*falling.values(), rising_16])
+    center, step, bow = trip_curve(falling, "falling")
     hysteresis = rising_16 - falling[16]
     if hysteresis <= 0:
         raise BenchError(f"the rising trip {rising_16} V is not above the falling trip {falling[16]} V")
     return center, step, bow, hysteresis
 
 
+def fit_ov_trips(rising, falling_16):
+    """Overvoltage trip curve and hysteresis from the rising trips at codes 0, 16 and 31 and the falling
+    trip at 16 (V). The falling trip must lie below the rising one."""
+    rail_voltages([*rising.values(), falling_16])
+    center, step, bow = trip_curve(rising, "rising")
+    hysteresis = rising[16] - falling_16
+    if hysteresis <= 0:
+        raise BenchError(f"the falling trip {falling_16} V is not below the rising trip {rising[16]} V")
+    return center, step, bow, hysteresis
+
+
 def falling_trip(code, center, step, bow):
-    """The model's falling trip at a code (V), as uvmon_model.sv gives it."""
+    """The model's falling trip at a code (V), as uvmon_model.sv gives it. The overvoltage rising trip
+    follows the same curve."""
     return center - step * (code - 16) + bow * (code - 16) ** 2

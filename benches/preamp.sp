@@ -11,7 +11,7 @@ ibias ibias 0 {ibias_a}
 venable enable_source 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 renable enable_source enable_gate 1k
 xenable enable_gate 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-xbias ibias en pbias nbias vdd_bias 0 uvmon_bias
+xbias ibias en 0 pbias nbias pbias_ovp pbias_ovd ov_on vdd_bias 0 uvmon_bias
 
 * INPUTS
 * The tap steps from +32 mV to -6.3 mV, then from +90 mV (a 1.10 V rail) to -6.3 mV.
@@ -40,7 +40,7 @@ xunit_high sat_high pbias unit_high unit_high sky130_fd_pr__pfet_01v8 w=8 l=1 ad
 * The decision stage is held in preset, so its hysteresis current stays on outp and its steering
 * cannot close a loop around the preamp in the AC and step measurements.
 xdecision outp outn cmp vdd en pbias vdd 0 uvmon_decision
-xbuffer cmp uv vdd 0 uvmon_buffer
+xbuffer cmp vdd uv vdd 0 uvmon_buffer
 cuv uv 0 10f
 xload uv 0 0 vdd vdd uv_load sky130_fd_sc_hd__inv_1
 

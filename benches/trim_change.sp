@@ -36,7 +36,7 @@ if trip_ok gt 0
   alter vchange2 pwl = [ 0 0 3u 0 3.001u -1 5u -1 5.001u 0 7u 0 ]
   alter vchange1 pwl = [ 0 0 3u 0 3.001u -1 5u -1 5.001u 0 7u 0 ]
   alter vchange0 pwl = [ 0 0 3u 0 3.001u -1 5u -1 5.001u 0 7u 0 ]
-  tran 0.2n 7u 0 0.5n
+  tran 0.2n 7u 0 2n
   let change_half = v(vdd)[0]/2
   meas tran uv_before max v(uv) from=2.5u to=3u
   meas tran uv_up max v(uv) from=3u to=5u
@@ -79,7 +79,7 @@ let trip_hi = 0.950 + 0.0026*(16 - 8) + 0.05
 if change_ok*trip_ok gt 0
   let drop_level = trip_v + 0.002
   alter vrail pwl = [ 0 1.10 2u 1.10 2.001u $&drop_level 5u $&drop_level ]
-  tran 0.2n 5u 0 0.5n
+  tran 0.2n 5u 0 2n
   let drop_half = v(vdd)[0]/2
   meas tran drop_uv max v(uv) from=2u to=5u
   let drop_flags = drop_uv gt drop_half

@@ -5,10 +5,19 @@
 * The level is reached by a 1 us ramp, not a step, because the divider's compensation overshoots
 * a step of 100 mV by a few mV at the tap and would flip the decision early.
 * Set before: trip_edge (1 falling, 0 rising), trip_lo, trip_hi, trip_offset, trip_settle,
-* trip_hold, trip_resolution, trip_limit (the largest number of trials).
+* trip_hold, trip_resolution, trip_limit (the largest number of trials), and the shell variable
+* trip_ov for a trip of ov instead of uv.
 * Gives: trip_v and trip_trials, or an Error line and trip_ok = 0.
+* The maximum step is 100 ns, because the flip inside the hold sets its own steps. On the window's
+* netlist at tt the hysteresis bench read the same trips with 100 ns as with 20 ns, in 57 % of the time.
 .control
 let trip_ok = 1
+set trip_output = uv
+let trip_invert = 0
+if $?trip_ov
+  set trip_output = ov
+  let trip_invert = 1
+end
 let trip_k = 0
 let trip_finished = 0
 let trip_pin_lo = 0
@@ -35,10 +44,10 @@ while trip_finished lt 1
   let trip_t3 = trip_t2 + trip_hold
   let trip_t0 = trip_settle*0.98
   alter vrail pwl = [ 0 $&trip_start $&trip_t1 $&trip_start $&trip_t2 $&trip_level $&trip_t3 $&trip_level ]
-  tran 20n $&trip_t3
-  meas tran trip_uv_before find v(uv) at=$&trip_t0
-  let trip_last = length(v(uv)) - 1
-  let trip_uv_after = v(uv)[trip_last]
+  tran 100n $&trip_t3
+  meas tran trip_uv_before find v($trip_output) at=$&trip_t0
+  let trip_last = length(v($trip_output)) - 1
+  let trip_uv_after = v($trip_output)[trip_last]
   let trip_half = v(vdd)[trip_last]/2
   let trip_pin = v(rail)[trip_last]
   set trip_s_before = "$&trip_uv_before"
@@ -49,17 +58,18 @@ while trip_finished lt 1
   let trip_before = $trip_s_before
   let trip_after = $trip_s_after
   let trip_half = $trip_s_half
-  let trip_flagged = 0
+  * flagged and was_flagged read "the level lies below the trip", which is ov low.
+  let trip_flagged = trip_invert
   if trip_after gt trip_half
-    let trip_flagged = 1
+    let trip_flagged = 1 - trip_invert
   end
-  let trip_was_flagged = 0
+  let trip_was_flagged = trip_invert
   if trip_before gt trip_half
-    let trip_was_flagged = 1
+    let trip_was_flagged = 1 - trip_invert
   end
 
   if trip_was_flagged = trip_edge
-    echo "Error: trip search: uv did not start in the state that the edge leaves (level $&trip_level V)"
+    echo "Error: trip search: $trip_output did not start in the state that the edge leaves (level $&trip_level V)"
     let trip_ok = 0
     let trip_finished = 1
   else

@@ -10,7 +10,8 @@ of the rebuilt decision stage before it was drawn, R17 and R18 in a review of th
 R19 to R22 in a review of the signed-off tree on its extracted core, R23 to R25 in a review of
 the fast chain's schematics before they were drawn, R26 to R30 in a review of the fast chain on its
 extracted core away from the rail-good state, code 16 and 10 uA of bias, R31 in a review of the
-plan that answered them, and R32 in a review of the switched tap capacitors.
+plan that answered them, R32 in a review of the switched tap capacitors, and R33 to R38 in a review of
+the plan of the overvoltage window, which ran the window's first schematics in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -339,4 +340,59 @@ plan that answered them, and R32 in a review of the switched tap capacitors.
      - row ``drop_onto_trip`` (bench ``trim_change``: 1.10 V to 2 mV above code 8's trip, every
        corner), first-edge and tail figures of bench ``divider_tap``; the ramp case was run once on
        the schematics (not in CI)
-
+   * - R33
+     - The overvoltage tails hung on a diode fed by a copy of the bleed replica (a finger on its own
+       floor). At ss, 1.62 V, -40 C the floor sat at 0.51 to 0.57 V while the diode needed 0.41 V,
+       so the copy had 2 mV across it, ``pbias_ov`` sat 93 mV above ``pbias`` and the channel's tails
+       carried 13 % of their current. ``ov`` read 1 with the rail at 0.98 V after 9.8 us, and the
+       rising trip at tt moved from 1.051 V at 1.8 V to 1.030 V at 1.62 V.
+     - high
+     - A unit from ``pbias``, switched by the channel's enable, feeds an NMOS diode whose copies, with
+       their sources on vss, feed the channel's own PMOS diodes. A half-width diode in that mirror left the
+       channel's preamp diode 10.5 mV below ``pbias`` at tt and was made a unit like the copies.
+     - rows ``ov_threshold`` (each process corner at both ends of supply and temperature),
+       ``ov_wake``, ``ov_enable_high_rail``, ``window_supply``
+   * - R34
+     - The swapped preamp mirrors the chain's offset, so the overvoltage trips sit above the string's
+       balance. With 31 steps over 31/40 of a unit, code 31 rose through 1.0169 V at tt and 1.0191 V at
+       ss_hot, short of 35 mV below 1.050 V, while code 0 had 8 mV to spare.
+     - medium
+     - The overvoltage fine string has 37 units, 4 untapped below the taps and 2 above, so the steps
+       are 2.6 mV and the range moves down by about two codes.
+     - rows ``ov_range_high``, ``ov_range_low``, ``ov_divider_step``
+   * - R35
+     - The hysteresis is fixed at the tap and the overvoltage tap's ratio (0.55 to 0.59) is lower than
+       the undervoltage one, so the same decision stage gives about 9 % more at the rail. Code 0 read
+       21.1 mV at ss_hot, and the end codes were not among the planned runs.
+     - low
+     - The channel's decision stage runs on its own diode, 7.5 % below the preamp's density. Referred
+       to the tap the hysteresis is 2 Ih/gm of the preamp pair, so it drops by that share while the
+       preamp's gm stays. Code 0 then reads 19.5 mV at ss_hot.
+     - rows ``ov_hysteresis``, ``ov_hysteresis_end_codes``, ``ov_hysteresis_fast_cold``,
+       ``ov_hysteresis_bias``
+   * - R36
+     - A start of the other channel during a search, or on the same edge, was dropped. ``done`` then
+       rose at the end of the undervoltage search, and the host read ``trim_ov`` = 16 with
+       ``range_error_ov`` = 0, an untrimmed code reported as trimmed.
+     - medium
+     - Each channel has a pending flag. The other channel's start is kept and its search runs as soon
+       as the running one ends, and ``done`` rises only when no search is pending. A second start of
+       the running channel is still ignored, and reset clears both flags.
+     - fsm bench cases ``cross_start``, ``ov_cross_start``, ``same_edge`` and their range-error
+       variants, reset test with a pending search (rows ``fsm_bench``, ``ov_fsm``, ``fsm_reset``)
+   * - R37
+     - The window's netlist runs 2.3 to 2.4 times slower than the monitor's, with the overvoltage
+       channel on or off, and the whole-circuit benches were two thirds of CI's CPU time. The existing
+       rows alone would take about 2,500 s against 1,800 s.
+     - high
+     - The trip and trim searches step at most 100 ns (the hysteresis bench at tt read the same trips
+       as with 20 ns), and the enable and trim-change benches 2 ns. CI no longer times every bench, and the
+       drawn blocks are signed off beside the monitor.
+     - CI time of the landing run
+   * - R38
+     - With the overvoltage bias mended, the window's worst state drew 112.9 uA at 10 uA of bias and
+       124.0 uA at 11 uA.
+     - low
+     - The channel's mirror takes 2.5 uA and its diodes 2.5 and 2.3 uA, and the decision stage runs
+       7.5 % low (R35). The worst state reads 108.5 uA and 118.9 uA.
+     - rows ``window_supply``, ``window_supply_bias``

@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 
-NAMES = ["rail", "uv", "preset", "en", "code"]
+NAMES = ["rail", "uv", "ov", "preset", "preset_ov", "en", "en_ov", "code", "ov_code"]
 
 
 def read(path):
@@ -21,17 +21,20 @@ def read(path):
 
 def main(source, target):
     time, wave = read(source)
-    figure, axes = plot.subplots(3, 1, sharex=True, figsize=(7, 4.2), gridspec_kw={"height_ratios": [2, 1, 1]})
+    figure, axes = plot.subplots(4, 1, sharex=True, figsize=(7, 5.2), gridspec_kw={"height_ratios": [2, 1, 1, 1]})
     axes[0].plot(time, wave["rail"], color="tab:blue")
     axes[0].set_ylabel("rail (V)")
-    axes[1].plot(time, wave["uv"], color="tab:red", label="uv")
-    axes[1].plot(time, wave["preset"], color="tab:gray", label="preset")
-    axes[1].plot(time, wave["en"], color="tab:green", linestyle=":", label="en")
-    axes[1].set_ylabel("logic (V)")
-    axes[1].legend(loc="right", fontsize=7)
-    axes[2].plot(time, wave["code"], color="tab:purple")
-    axes[2].set_ylabel("trim code")
-    axes[2].set_xlabel("time (us)")
+    for axis, channel, flag in ((axes[1], "", "uv"), (axes[2], "_ov", "ov")):
+        axis.plot(time, wave[flag], color="tab:red", label=flag)
+        axis.plot(time, wave["preset" + channel], color="tab:gray", label="preset" + channel)
+        axis.plot(time, wave["en" + channel], color="tab:green", linestyle=":", label="en" + channel)
+        axis.set_ylabel("logic (V)")
+        axis.legend(loc="right", fontsize=7)
+    axes[3].plot(time, wave["code"], color="tab:purple", label="trim")
+    axes[3].plot(time, wave["ov_code"], color="tab:orange", label="trim_ov")
+    axes[3].set_ylabel("code")
+    axes[3].legend(loc="right", fontsize=7)
+    axes[3].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -536,18 +536,29 @@ def enable_fails_on_a_stuck_flag():
 def monitor_trims_and_flags():
     code, output = command_bench(["benches/monitor.py"], stand_in())
     assert code == 0, output
-    values = run_deck.figures(output, ["errors", "code", "vth_fall_v"])
+    values = run_deck.figures(output, ["errors", "code", "vth_fall_v", "ov_code", "ov_vth_rise_v"])
     assert values["errors"] == 0 and values["code"] == 16, output
     near(values["vth_fall_v"], 0.9524, 0.25e-3)
+    # Rising trips 1.0896 - 0.0026 code: code 16 at 1.0480 V is the lowest at or below 1.050 V.
+    assert values["ov_code"] == 16, output
+    near(values["ov_vth_rise_v"], 1.0480, 0.25e-3)
 
 
 @test
 def monitor_counts_a_flag_that_never_releases():
-    # Hysteresis of 80 mV: the flag stays up after the recovery to 40 mV above the falling trip.
+    # Hysteresis of 80 mV: the flag stays up after the return to 1.0 V, 50 mV above the lowest trip.
     code, output = command_bench(["benches/monitor.py"], stand_in(ideal_hys=0.080))
     assert code == 0, output
-    values = run_deck.figures(output, ["errors", "uv_recovered"])
-    assert values["uv_recovered"] == 1 and values["errors"] >= 1, output
+    values = run_deck.figures(output, ["errors", "uv_back"])
+    assert values["uv_back"] == 1 and values["errors"] >= 1, output
+
+
+@test
+def monitor_counts_an_overvoltage_flag_that_never_releases():
+    code, output = command_bench(["benches/monitor.py"], stand_in(ideal_ov_hys=0.080))
+    assert code == 0, output
+    values = run_deck.figures(output, ["errors", "ov_released", "uv_back"])
+    assert values["ov_released"] == 1 and values["uv_back"] == 0 and values["errors"] >= 1, output
 
 
 @test

@@ -5,10 +5,10 @@ import sys
 from pathlib import Path
 
 # SPLIT OF THE MAIN STRING
-# Whole units below the shunted unit, then groups of units in parallel (a group of k is 1/k unit).
-LOWER_UNITS = 11
+# Whole units below the overvoltage section, then groups of units in parallel (a group of k is 1/k unit).
+LOWER_UNITS = 10
 LOWER_GROUPS = []
-# Whole units above the shunted unit, then groups towards the rail.
+# Whole units above the undervoltage section, then groups towards the rail.
 UPPER_UNITS = 6
 UPPER_GROUPS = [4, 16]
 
@@ -16,6 +16,11 @@ UPPER_GROUPS = [4, 16]
 UNIT_WIDTH = 1.41
 UNIT_LENGTH = 10.0
 FINE_UNITS = 31
+# The overvoltage fine string has untapped units at each end, so its 31 steps span 31/38 of the shunted
+# unit and a code moves the rising trip by about 2.6 mV at 1.05 V. With 31/40 the range fell short of
+# 1.015 V at code 31 by up to 4 mV at ss_hot.
+OV_BELOW = 4
+OV_ABOVE = 2
 
 # SWITCHES, LEVEL 1 AT THE FINE TAPS TO LEVEL 5 AT THE OUTPUT
 NMOS_WIDTH = [0.7, 0.7, 1.0, 1.5, 2.0]
@@ -29,18 +34,35 @@ SWITCH_REASONS = [
     "level 5, widest, only two on the output",
 ]
 
-# COMPENSATION: NAME, TOP, BOTTOM, SIDE OF A SQUARE MIM IN UM, REASON
-COMPENSATION = [
-    ("low", "rail", "fine8", 9.0, "lower half of the fine string"),
-    ("high", "rail", "fine24", 9.0, "upper half of the fine string"),
-    ("tap", "rail", "tap", 17.2, "with the floor and the switched capacitors, a little under the string's ratio at every code"),
-    ("floor", "tap", "vss", 11.6, "holds the tap against the preamp pair's gates when the supply steps"),
-]
-
-# SWITCHED TAP CAPACITORS: BIT, SIDE OF A SQUARE MIM IN UM
-# Each adds the string's ratio step for each code of its weight to the tap's share of the rail, so the
-# capacitive divider follows the code to within two codes.
-SWITCHED = [(4, 3.73), (3, 2.6), (2, 1.79)]
+# CHANNELS
+# Each channel has its own fine string, tree, trim inverters and tap capacitors. Node and device names
+# of the overvoltage channel carry the prefix "ov", its code lines are trim_ov0 to trim_ov4.
+# Compensation: name, top, bottom (fine-string nodes by index), side of a square MIM in um, reason.
+# Switched tap capacitors: bit, side of a square MIM in um. Each adds the string's ratio step for each
+# code of its weight to the tap's share of the rail, so the capacitive divider follows the code to
+# within two codes.
+CHANNELS = {
+    "uv": {
+        "prefix": "", "trim": "trim", "tap": "tap",
+        "compensation": [
+            ("low", "rail", 8, 9.0, "lower half of the fine string"),
+            ("high", "rail", 24, 9.0, "upper half of the fine string"),
+            ("tap", "rail", "tap", 17.2, "with the floor and the switched capacitors, a little under the string's ratio at every code"),
+            ("floor", "tap", "vss", 11.6, "holds the tap against the preamp pair's gates when the supply steps"),
+        ],
+        "switched": [(4, 3.73), (3, 2.6), (2, 1.79)],
+    },
+    "ov": {
+        "prefix": "ov", "trim": "trim_ov", "tap": "tap_ov",
+        "compensation": [
+            ("low", "rail", 8, 9.0, "lower half of the fine string"),
+            ("high", "rail", 24, 9.0, "upper half of the fine string"),
+            ("tap", "rail", "tap", 16.1, "with the floor and the switched capacitors, a little under the overvoltage string's ratio at every code"),
+            ("floor", "tap", "vss", 12.4, "holds the tap against the preamp pair's gates when the supply steps"),
+        ],
+        "switched": [(4, 3.33), (3, 2.33), (2, 1.6)],
+    },
+}
 SWITCH_WIDTH = 4.0
 # Quiet copy of the rail: res_high_po W and L in um, and NMOS gate capacitors W and L in um
 QUIET_RESISTOR = (0.35, 1000.0)
@@ -79,39 +101,123 @@ def units_of(units, groups):
     return units + sum(1.0 / count for count in groups)
 
 
+def fine(channel, index):
+    return f"{CHANNELS[channel]['prefix']}fine{index}"
+
+
+def node(channel, name):
+    """A fine-string index or a port name of the channel."""
+    if isinstance(name, int):
+        return fine(channel, name)
+    return CHANNELS[channel]["tap"] if name == "tap" else name
+
+
+def trim_inverters(channel):
+    trim = CHANNELS[channel]["trim"]
+    out = []
+    for bit in range(5):
+        out.append(mos(f"xm{trim}p{bit}", f"{trim}{bit}_b", f"{trim}{bit}", "vdd", "vdd", "pfet", 0.84, "static code"))
+        out.append(mos(f"xm{trim}n{bit}", f"{trim}{bit}_b", f"{trim}{bit}", "vss", "vss", "nfet", 0.42, "static code"))
+    return out
+
+
+def compensation(channel):
+    prefix = CHANNELS[channel]["prefix"]
+    return [f"xc{prefix}{name} {node(channel, top)} {node(channel, bottom)} sky130_fd_pr__cap_mim_m3_1 "
+            f"w={side:g} l={side:g}  ; {reason}"
+            for name, top, bottom, side, reason in CHANNELS[channel]["compensation"]]
+
+
+def switched(channel):
+    prefix, trim, tap = (CHANNELS[channel][key] for key in ("prefix", "trim", "tap"))
+    out = []
+    for bit, side in CHANNELS[channel]["switched"]:
+        plate = f"{prefix}plate{bit}"
+        out.append(f"xc{prefix}switched{bit} {tap} {plate} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}  ; bit {bit}")
+        out.append(mos(f"xm{prefix}platerail{bit}", plate, f"{trim}{bit}_b", "rail", "rail", "pfet", SWITCH_WIDTH,
+                       "wide, because the rail is its only gate drive"))
+        out.append(mos(f"xm{prefix}platequiet{bit}", plate, f"{trim}{bit}", "quiet", "rail", "pfet", SWITCH_WIDTH,
+                       "wide, because the rail is its only gate drive"))
+    return out
+
+
+def tree(channel):
+    prefix, trim, tap = (CHANNELS[channel][key] for key in ("prefix", "trim", "tap"))
+    out = []
+    inputs = [fine(channel, index) for index in range(FINE_UNITS + 1)]
+    for level in range(1, 6):
+        bit = level - 1
+        outputs = [tap] if level == 5 else [f"{prefix}branch{level}_{index}" for index in range(len(inputs) // 2)]
+        out.append(f"* {channel.upper()} MUX LEVEL {level}")
+        if level == 1:
+            out.append("* The PMOS halves are off near 0.6 V when slow, so the NMOS halves set the resistance.")
+        for index, output in enumerate(outputs):
+            for side, on_gate, off_gate in ((0, f"{trim}{bit}_b", f"{trim}{bit}"), (1, f"{trim}{bit}", f"{trim}{bit}_b")):
+                source = inputs[2 * index + side]
+                name = f"{prefix}{level}_{2 * index + side}"
+                out.append(mos(f"xmn{name}", output, on_gate, source, "vss", "nfet",
+                               NMOS_WIDTH[bit], SWITCH_REASONS[bit]))
+                out.append(mos(f"xmp{name}", output, off_gate, source, "vdd", "pfet",
+                               PMOS_WIDTH[bit], "minimum"))
+        inputs = outputs
+        out.append("")
+    return out
+
+
+def wires(channel):
+    prefix, tap = CHANNELS[channel]["prefix"], CHANNELS[channel]["tap"]
+    out = [f"c{tap}wire {tap} vss {TAP_WIRE:g}f  ; estimate, route to the preamp"]
+    for level in range(1, 5):
+        for index in range(2 ** (5 - level)):
+            out.append(f"c{prefix}branch{level}_{index} {prefix}branch{level}_{index} vss {BRANCH_WIRE:g}f  ; estimate")
+    return out
+
+
 def netlist():
     lower = units_of(LOWER_UNITS, LOWER_GROUPS)
     upper = units_of(UPPER_UNITS, UPPER_GROUPS)
     shunted = FINE_UNITS / (FINE_UNITS + 1)
-    total = lower + shunted + upper
+    ov_units = OV_BELOW + FINE_UNITS + OV_ABOVE
+    ov_shunted = ov_units / (ov_units + 1)
+    total = lower + ov_shunted + shunted + upper
+    uv_centre = (lower + ov_shunted + 16 * shunted / FINE_UNITS) / total
+    ov_centre = (lower + (OV_BELOW + 16) / (ov_units + 1)) / total
+    trims = " ".join([f"trim{bit}" for bit in range(5)] + [f"trim_ov{bit}" for bit in range(5)])
     out = ["* Generated by tools/uvmon_divider.py from the split and sizes at its top.",
-           ".subckt uvmon_divider rail tap trim0 trim1 trim2 trim3 trim4 vdd vss",
+           f".subckt uvmon_divider rail tap tap_ov {trims} vdd vss",
            ""]
 
     out.append("* MAIN STRING")
-    out.append(f"* {lower:g} units below and {upper:g} above the shunted unit put code 16 at a ratio "
-               f"of {(lower + 16 * shunted / FINE_UNITS) / total:.5f}.")
-    out += chain("lower", "vss", "fine0", LOWER_UNITS, LOWER_GROUPS)
-    out.append(resistor("xrshunt", f"fine{FINE_UNITS}", "fine0", "unit, shunted by the fine string"))
+    out.append(f"* {lower:g} units below the overvoltage section and {upper:g} above the undervoltage one put code 16")
+    out.append(f"* at a ratio of {uv_centre:.5f} on the undervoltage tap and {ov_centre:.5f} on the overvoltage tap.")
+    out += chain("lower", "vss", "ovbase", LOWER_UNITS, LOWER_GROUPS)
+    out.append(resistor("xrovshunt", "fine0", "ovbase", "unit, shunted by the overvoltage fine string"))
+    out.append(resistor("xrshunt", f"fine{FINE_UNITS}", "fine0", "unit, shunted by the undervoltage fine string"))
     out += chain("upper", f"fine{FINE_UNITS}", "rail", UPPER_UNITS, UPPER_GROUPS)
     out.append("")
 
-    out.append("* FINE STRING")
+    out.append("* UNDERVOLTAGE FINE STRING")
     for index in range(FINE_UNITS):
-        out.append(resistor(f"xrfine{index + 1}", f"fine{index + 1}", f"fine{index}", "unit"))
+        out.append(resistor(f"xrfine{index + 1}", fine("uv", index + 1), fine("uv", index), "unit"))
+    out.append("")
+
+    out.append("* OVERVOLTAGE FINE STRING")
+    nodes = (["ovbase"] + [f"ovbelow{index + 1}" for index in range(OV_BELOW - 1)]
+             + [fine("ov", index) for index in range(FINE_UNITS + 1)]
+             + [f"ovabove{index + 1}" for index in range(OV_ABOVE - 1)] + ["fine0"])
+    for index in range(ov_units):
+        reason = "unit" if OV_BELOW <= index < OV_BELOW + FINE_UNITS else "unit, untapped"
+        out.append(resistor(f"xrovfine{index + 1}", nodes[index + 1], nodes[index], reason))
     out.append("")
 
     out.append("* COMPENSATION")
-    out.append("* The rail reaches the fine string and the tap through these capacitors at about the tap")
-    out.append("* ratio, so the string only settles the remainder. Retune the tap one to the preamp input.")
-    for name, top, bottom, side, reason in COMPENSATION:
-        out.append(f"xc{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}  ; {reason}")
+    out.append("* The rail reaches the fine strings and the taps through these capacitors at about the tap")
+    out.append("* ratio, so the strings only settle the remainder. Retune the tap ones to the preamp input.")
+    out += compensation("uv") + compensation("ov")
     out.append("")
 
     out.append("* TRIM INVERTERS")
-    for bit in range(5):
-        out.append(mos(f"xmtrimp{bit}", f"trim{bit}_b", f"trim{bit}", "vdd", "vdd", "pfet", 0.84, "static code"))
-        out.append(mos(f"xmtrimn{bit}", f"trim{bit}_b", f"trim{bit}", "vss", "vss", "nfet", 0.42, "static code"))
+    out += trim_inverters("uv") + trim_inverters("ov")
     out.append("")
 
     out.append("* SWITCHED TAP CAPACITORS")
@@ -128,38 +234,13 @@ def netlist():
         out.append(f"xcquiet{index + 1} vss quiet vss vss sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} "
                    f"ad={area:.4g} as={area:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
                    + ("  ; gate capacitors, about 1.6 us with the resistor" if index == 0 else ""))
-    for bit, side in SWITCHED:
-        plate = f"plate{bit}"
-        out.append(f"xcswitched{bit} tap {plate} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}  ; bit {bit}")
-        out.append(mos(f"xmplaterail{bit}", plate, f"trim{bit}_b", "rail", "rail", "pfet", SWITCH_WIDTH,
-                       "wide, because the rail is its only gate drive"))
-        out.append(mos(f"xmplatequiet{bit}", plate, f"trim{bit}", "quiet", "rail", "pfet", SWITCH_WIDTH,
-                       "wide, because the rail is its only gate drive"))
+    out += switched("uv") + switched("ov")
     out.append("")
 
-    inputs = [f"fine{index}" for index in range(FINE_UNITS + 1)]
-    for level in range(1, 6):
-        bit = level - 1
-        outputs = ["tap"] if level == 5 else [f"branch{level}_{index}" for index in range(len(inputs) // 2)]
-        out.append(f"* MUX LEVEL {level}")
-        if level == 1:
-            out.append("* The PMOS halves are off near 0.6 V when slow, so the NMOS halves set the resistance.")
-        for index, node in enumerate(outputs):
-            for side, on_gate, off_gate in ((0, f"trim{bit}_b", f"trim{bit}"), (1, f"trim{bit}", f"trim{bit}_b")):
-                source = inputs[2 * index + side]
-                name = f"{level}_{2 * index + side}"
-                out.append(mos(f"xmn{name}", node, on_gate, source, "vss", "nfet",
-                               NMOS_WIDTH[bit], SWITCH_REASONS[bit]))
-                out.append(mos(f"xmp{name}", node, off_gate, source, "vdd", "pfet",
-                               PMOS_WIDTH[bit], "minimum"))
-        inputs = outputs
-        out.append("")
+    out += tree("uv") + tree("ov")
 
     out.append("* WIRE ESTIMATES")
-    out.append(f"ctapwire tap vss {TAP_WIRE:g}f  ; estimate, route to the preamp")
-    for level in range(1, 5):
-        for index in range(2 ** (5 - level)):
-            out.append(f"cbranch{level}_{index} branch{level}_{index} vss {BRANCH_WIRE:g}f  ; estimate")
+    out += wires("uv") + wires("ov")
     out.append("")
     out.append(".ends uvmon_divider")
     return "\n".join(out) + "\n"

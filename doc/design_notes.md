@@ -337,6 +337,43 @@ bleed's wiring moves the trip instead, because the bleed carries four fifths of 
 One bleed finger drained to the wrong output moved the falling trip at code 16 by 40 to 53 mV. That is
 the planted fault `preamp_bleed_via` of the model's untrimmed-trip row.
 
+## Overvoltage window
+
+The overvoltage channel shares the reference, the bias and the string. Its fine string shunts the unit
+directly below the undervoltage one, and its preamp's inputs are swapped, so the same decision stage
+flags a high rail and preset holds it at not-over. Its own enable `en_ov`, combined with `en` in the
+bias cell, turns its currents off and gates `ov` to 0 in the buffer, whose first stage became a NAND of
+its input and an enable (tied high in the undervoltage channel). The notes below are the failures met on
+the way, each with its fix (the window's schematics at the corners, `signoff sim` on the working tree).
+
+- **Bias without headroom.** The first cut fed the channel's PMOS diode from two copies of the bleed
+  replica, each a finger on its own floor. At ss, 1.62 V, -40 C the floor sat near 0.55 V while the
+  diode needed 0.41 V, so the copies ran in triode, the diode sat 93 mV above `pbias` and the channel's
+  wake-up took 1.67 us. A unit from `pbias`, switched by the enable, now feeds an NMOS diode whose
+  copies have their sources on vss. A half-width PMOS and NMOS pair in that mirror left the
+  channel's preamp diode 10.5 mV below `pbias` at tt and the window at 118.3 uA, and was replaced by
+  units.
+- **Range short at code 31.** With 31 steps over 31/40 of a unit (3 untapped units below, 5 above),
+  code 31 rose through 1.0191 V at ss_hot, while code 0 had 8 mV to spare. The swapped preamp mirrors
+  the chain's offset, so the overvoltage trips sit about 4 mV above the string's balance. The string
+  now has 4 untapped units below and 2 above, 2.6 mV a code, which reads 1.0079 to 1.0116 V at code 31
+  and 1.0891 to 1.0932 V at code 0.
+- **Hysteresis 9 % wide.** The hysteresis is fixed at the tap, and the overvoltage tap divides the rail
+  by 0.55 to 0.59 against 0.60 to 0.66. At code 0, ss_hot read 21.1 mV. Referred to the tap the
+  hysteresis is 2 Ih/gm of the preamp pair, so the channel's decision stage now runs on a diode of its
+  own, 7.5 % below the preamp's density, and the same case reads 19.5 mV. The decision stage is one drawn
+  cell for both channels, so its own stack could not be changed for one of them.
+- **Tap capacitors.** The undervoltage sizes scaled by area gave a first edge 4 % over the final move at
+  tt. The tap capacitor went from 16.5 to 16.1 um and the floor from 11.9 to 12.4 um, which puts the
+  first edge within -1.8 to +0.8 % over the corners at codes 0, 16 and 31.
+- **Wake-up.** The channel's decision stage runs on less current, so its blanking lasts longer than
+  the undervoltage one, 706 ns at ff_hot. `ov` is promised valid 1 us after `en_ov`, and the trim
+  FSM's wake-up wait of 3.2 us covers it.
+- **CPU time.** The window's netlist runs 2.3 to 2.4 times slower than the monitor's alone, whether
+  the channel is on or off, because every bench carries both channels. The trip and trim searches
+  now step at most 100 ns and the enable and trim-change benches 2 ns, which brought a hysteresis run
+  at tt from 29.6 to 17.0 s with the same trips.
+
 ## Open points
 
 - The 20 trimmed mismatch samples of row `mismatch` lie within 0.9502 to 0.9526 V at tt (sign-off run
