@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 
 FSM_SOURCES := rtl/uvmon_trim.sv benches/uvmon_trim_cosim.sv
 
-BENCHES := threshold delay hysteresis supply supply_step trim_change monitor enable preamp divider divider_tap decision model fsm fsm_reset flow \
+BENCHES := threshold delay hysteresis supply supply_step trim_change monitor enable preamp divider divider_tap decision model model_ov fsm fsm_reset flow \
   ov_threshold ov_delay ov_hysteresis ov_enable window_supply
 DRAWN := uvmon_buffer uvmon_preamp uvmon_decision
 
@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= 8
 
-.PHONY: all fsm rtl-check layout layout-images test monitor check crossings hysteresis-mismatch ov-hysteresis-mismatch cpu-times model-params mismatch clean
+.PHONY: all fsm rtl-check layout layout-images test monitor check crossings hysteresis-mismatch ov-hysteresis-mismatch window-sweeps cpu-times model-params mismatch clean
 
 all: fsm layout
 
@@ -74,6 +74,12 @@ crossings: fsm layout
 hysteresis-mismatch: fsm layout
 	signoff sim benches/crossings.toml hysteresis --corner ff_cold --samples 20 -j $(JOBS) --out build/hysteresis_mismatch
 
+# SWEEPS OF THE WINDOW, OUTSIDE CI
+# The overvoltage rows at the bias ends, the end codes and the fast cold crossing, with the window's
+# benches' other rows, at the four corners.
+window-sweeps: fsm layout
+	signoff sim benches/sweeps.toml ov_delay ov_hysteresis ov_enable window_supply --samples 0 -j $(JOBS) --out build/window_sweeps
+
 # OVERVOLTAGE HYSTERESIS OVER MISMATCH AT BOTH ENDS, OUTSIDE CI
 # 20 samples at code 31 fast at -40 C and 1.98 V, and at code 0 at ss_hot, where it is widest.
 ov-hysteresis-mismatch: fsm layout
@@ -87,12 +93,13 @@ cpu-times: fsm layout
 	cat build/cpu/*.time | awk '{ printf "%-12s %6.1f s\n", $$1, $$2 + $$3 }'
 
 # MODEL PARAMETERS AT THE FOUR CORNERS
-# The fsm bench reads the typical set. Each file is copied from the run folder of the model bench.
+# The fsm bench reads the typical set. Each file joins the two model benches' files from their run folders.
 model-params: fsm layout
-	signoff sim signoff/uvmon.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/model
+	signoff sim signoff/uvmon.toml model model_ov --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8 --out build/model
 	for corner in tt ss_cold ss_hot ff_hot; do \
-	  { echo "# Written by make model-params from the model bench at $$corner (signoff sim, extracted core)."; \
-	    cat build/model/spec/model/$$corner/uvmon_model_$$corner.params; } > model/uvmon_model_$$corner.params; \
+	  { echo "# Written by make model-params from the model benches at $$corner (signoff sim, extracted core)."; \
+	    cat build/model/spec/model/$$corner/uvmon_model_$$corner.params \
+	        build/model/spec/model_ov/$$corner/uvmon_model_$$corner.params; } > model/uvmon_model_$$corner.params; \
 	done
 
 # LONG MISMATCH RUN AT TT, OUTSIDE CI

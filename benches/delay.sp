@@ -32,8 +32,8 @@ if trip_ok gt 0
   let delay_low = trip_v - 0.010
   let delay_start = trip_v + 0.050
   let delay_middle = (delay_start + delay_low)/2
-  alter vrail pwl = [ 0 $&delay_start 200n $&delay_start 201n $&delay_low 1.2u $&delay_low ]
-  tran 0.1n 1.2u 0 0.25n
+  alter vrail pwl = [ 0 $&delay_start 50n $&delay_start 51n $&delay_low 0.3u $&delay_low ]
+  tran 0.1n 0.3u 0 0.25n
   let delay_half = v(vdd)[0]/2
   meas tran delay_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
   let tpd_ns = delay_s*1e9
@@ -43,15 +43,15 @@ if trip_ok gt 0
   * tap: from the rail's middle to the tap's own middle, between its values just before the edge and
   * at the end; preamp: from there to the crossing of the preamp's outputs; decision: from there to
   * the decision stage's output at half the supply; buffer: from there to uv at half the supply.
-  meas tran tap_start find v(xdut.tap) at=199n
-  meas tran tap_end find v(xdut.tap) at=1.2u
+  meas tran tap_start find v(xdut.tap) at=49n
+  meas tran tap_end find v(xdut.tap) at=0.299u
   let tap_middle = (tap_start + tap_end)/2
   let preamp_input = v(xdut.outp) - v(xdut.outn)
   meas tran split_rail_abs when v(rail)=$&delay_middle fall=1
   meas tran split_tap_abs when v(xdut.tap)=$&tap_middle fall=1
-  meas tran split_cross_abs when preamp_input=0 fall=1 from=200n
-  meas tran split_cmp_abs when v(xdut.cmp)=$&delay_half rise=1 from=200n
-  meas tran split_uv_abs when v(uv)=$&delay_half rise=1 from=200n
+  meas tran split_cross_abs when preamp_input=0 fall=1 from=50n
+  meas tran split_cmp_abs when v(xdut.cmp)=$&delay_half rise=1 from=50n
+  meas tran split_uv_abs when v(uv)=$&delay_half rise=1 from=50n
   let split_tap_ns = (split_tap_abs - split_rail_abs)*1e9
   let split_preamp_ns = (split_cross_abs - split_tap_abs)*1e9
   let split_decision_ns = (split_cmp_abs - split_cross_abs)*1e9
@@ -63,8 +63,8 @@ if trip_ok gt 0
   destroy all
 
   let delay_middle = (1.10 + delay_low)/2
-  alter vrail pwl = [ 0 1.10 200n 1.10 201n $&delay_low 1.2u $&delay_low ]
-  tran 0.1n 1.2u 0 0.25n
+  alter vrail pwl = [ 0 1.10 50n 1.10 51n $&delay_low 0.3u $&delay_low ]
+  tran 0.1n 0.3u 0 0.25n
   let delay_half = v(vdd)[0]/2
   meas tran delay_high_s trig v(rail) val=$&delay_middle fall=1 targ v(uv) val=$&delay_half rise=1
   let tpd_high_ns = delay_high_s*1e9

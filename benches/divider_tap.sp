@@ -1,5 +1,9 @@
 Divider tap ratio, trim steps and tap settling
 
+* CONVERGENCE
+* As in the fixture: the bias cell's overvoltage branch floats while it is off.
+.option rshunt=1e12
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvss vss 0 0

@@ -19,25 +19,25 @@ let trip_limit = 14
 .include trip_search.spice
 
 * ENABLE 20 MV BELOW THE FALLING TRIP
-* The monitor is off for 2 us, so the bias, the tails and the preamp outputs start from their
-* disabled levels, then en rises through its standard-cell buffer.
+* The operating point is taken with en low, so the bias, the tails and the preamp outputs start from
+* their disabled levels. en rises through its standard-cell buffer after 0.5 us.
 .control
 if trip_ok gt 0
   let enable_low = trip_v - 0.020
-  alter vrail pwl = [ 0 $&enable_low 5u $&enable_low ]
-  alter ven_level pwl = [ 0 0 2u 0 2.001u 1 5u 1 ]
-  tran 0.1n 5u 0 2n
+  alter vrail pwl = [ 0 $&enable_low 3u $&enable_low ]
+  alter ven_level pwl = [ 0 0 0.5u 0 0.501u 1 3u 1 ]
+  tran 0.1n 3u 0 2n
   let enable_half = v(vdd)[0]/2
   meas tran enable_edge when v(en)=$&enable_half rise=1
-  meas tran uv_lowest min v(uv) from=$&enable_edge to=5u
+  meas tran uv_lowest min v(uv) from=$&enable_edge to=3u
   let uv_low_ratio = uv_lowest/v(vdd)[0]
   set enable_s_low = "$&uv_low_ratio"
   destroy all
 
 * WAKE-UP 50 MV ABOVE THE FALLING TRIP
   let enable_high = trip_v + 0.050
-  alter vrail pwl = [ 0 $&enable_high 5u $&enable_high ]
-  tran 0.1n 5u 0 2n
+  alter vrail pwl = [ 0 $&enable_high 3u $&enable_high ]
+  tran 0.1n 3u 0 2n
   let enable_half = v(vdd)[0]/2
   meas tran enable_edge when v(en)=$&enable_half rise=1
   meas tran wake_edge when v(uv)=$&enable_half fall=1 from=$&enable_edge
@@ -51,6 +51,7 @@ if trip_ok gt 0
 * reads it good, and en is pulsed low for 100 ns. uv is read 3 us after en rises.
   let enable_band = trip_v + 0.005
   alter vrail pwl = [ 0 $&enable_band 5u $&enable_band ]
+  alter ven_level pwl = [ 0 0 2u 0 2.001u 1 5u 1 ]
   tran 0.1n 5u 0 2n
   meas tran band_after_off find v(uv) at=5u
   let band_off_ratio = band_after_off/v(vdd)[0]
@@ -70,10 +71,10 @@ if trip_ok gt 0
 * SUPPLY CURRENT THROUGH THE BLANKING WITH PRESET HELD
 * As in the trim search: preset is high before en rises and stays high, with the rail at the trip.
 * The blanking ends where uv falls, and the current is averaged from en to there.
-  alter vrail pwl = [ 0 $&trip_v 5u $&trip_v ]
-  alter ven_level pwl = [ 0 0 2u 0 2.001u 1 5u 1 ]
-  alter vpreset_level pwl = [ 0 1 5u 1 ]
-  tran 0.1n 5u 0 2n
+  alter vrail pwl = [ 0 $&trip_v 3u $&trip_v ]
+  alter ven_level pwl = [ 0 0 0.5u 0 0.501u 1 3u 1 ]
+  alter vpreset_level pwl = [ 0 1 3u 1 ]
+  tran 0.1n 3u 0 2n
   let enable_half = v(vdd)[0]/2
   meas tran enable_edge when v(en)=$&enable_half rise=1
   meas tran blank_edge when v(uv)=$&enable_half fall=1 from=$&enable_edge

@@ -1,3 +1,9 @@
+* CONVERGENCE
+* With the overvoltage channel off, the stacks of its decision stage float between devices that are all
+* off. At ss and ff with 1.98 V and 125 C the operating point then needed true gmin stepping. 1 TOhm from
+* every node to ground defines them and loads no node by more than 2 pA.
+.option rshunt=1e12
+
 * SUPPLIES
 * The bench's own logic runs from vlogic, so that vsupply carries the macro's current alone. Both
 * stand on vstep, which is 0 V except in the supply-step bench.

@@ -19,11 +19,13 @@ let trip_limit = 14
 let hys_fall = trip_v
 let hys_ok = trip_ok
 let trip_edge = 0
-let trip_lo = trim_nominal - 0.05
-let trip_hi = trim_nominal + 0.05
+let trip_lo = hys_fall - 0.0022
+let trip_hi = hys_fall + 0.0234
 .endc
 
 * RISING TRIP
+* From 2.2 mV below the falling trip to 23.4 mV above it, 128 steps of the resolution, so that a
+* hysteresis that collapsed is still read and the search takes two trials fewer than over 100 mV.
 .include trip_search.spice
 .control
 if hys_ok gt 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fits both channels of the real-number model at the run's corner and checks their delays at 10 mV."""
+"""Fits one channel of the real-number model at the run's corner and checks its delay at 10 mV."""
 
 import os
 import re
@@ -117,74 +117,84 @@ def check_model(program, parameters, channel, delays, folder):
     return simulated
 
 
-def main():
+def committed(corner):
+    """The seven fitted parameters of each channel from the committed file of the corner, or of tt."""
+    path = ROOT / "model" / f"uvmon_model_{corner}.params"
+    if not path.is_file():
+        path = ROOT / "model" / "uvmon_model_tt.params"
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    try:
+        return (tuple(values[name] for name in CHANNEL_NAMES), tuple(values[f"ov_{name}"] for name in CHANNEL_NAMES))
+    except KeyError as missing:
+        raise BenchError(f"{path} lacks {missing}") from None
+
+
+def fit_channel(channel, folder):
+    """Trips and delays of one channel on the transistors, and its fit."""
+    if channel == "uv":
+        falling, rising = uv_trips(folder)
+        delays = transistor_delays("uv", falling[16], folder)
+        trips = fit_trips(falling, rising)
+        figures_out = {"vth_code0_v": falling[0], "vth_code16_v": falling[16], "vth_code31_v": falling[31],
+                       "vth_rise_code16_v": rising}
+    else:
+        rising, falling = ov_trips(folder)
+        delays = transistor_delays("ov", rising[16], folder)
+        trips = fit_ov_trips(rising, falling)
+        figures_out = {"vth_code0_v": rising[0], "vth_code16_v": rising[16], "vth_code31_v": rising[31],
+                       "vth_fall_code16_v": falling}
+    law = fit_delay({overdrive: delays[overdrive] for overdrive in FIT_OVERDRIVES})
+    return (*trips, *law), delays, figures_out
+
+
+def main(channel):
     environment()
     folder = Path(os.environ["SIGNOFF_DIR"])
-
-    # UNDERVOLTAGE
-    falling, rising = uv_trips(folder)
-    delays = transistor_delays("uv", falling[16], folder)
-    center, step, bow, hysteresis = fit_trips(falling, rising)
-    fixed, charge, knee = fit_delay({overdrive: delays[overdrive] for overdrive in FIT_OVERDRIVES})
-
-    # OVERVOLTAGE
-    ov_rising, ov_falling = ov_trips(folder)
-    ov_delays = transistor_delays("ov", ov_rising[16], folder)
-    ov_center, ov_step, ov_bow, ov_hysteresis = fit_ov_trips(ov_rising, ov_falling)
-    ov_fixed, ov_charge, ov_knee = fit_delay({overdrive: ov_delays[overdrive] for overdrive in FIT_OVERDRIVES})
-
-    # PARAMETER FILE
     corner = os.environ.get("SIGNOFF_CORNER", "run")
-    parameters = folder / f"uvmon_model_{corner}.params"
-    write_parameters(parameters, parameter_values((center, step, bow, hysteresis, fixed, charge, knee),
-                                                  (ov_center, ov_step, ov_bow, ov_hysteresis, ov_fixed, ov_charge,
-                                                   ov_knee)))
+    fit, delays, found = fit_channel(channel, folder)
+    center, step, bow, hysteresis, fixed, charge, knee = fit
+
+    # PARAMETER FILES
+    # The model needs both channels, so the other one's parameters come from the committed file. Only
+    # this channel's are left for make model-params, which joins the two benches' files.
+    uv_fit, ov_fit = committed(corner)
+    values = parameter_values(fit, ov_fit) if channel == "uv" else parameter_values(uv_fit, fit)
+    both = folder / "uvmon_model_both.params"
+    write_parameters(both, values)
+    prefix = "" if channel == "uv" else "ov_"
+    own = {name: value for name, value in values.items() if name.startswith("ov_") == (channel == "ov")}
+    write_parameters(folder / f"uvmon_model_{corner}.params", own)
 
     # MODEL IN ICARUS
     program = compile_icarus(MODEL_SOURCES, folder / "model_delay_tb.vvp")
-    simulated = check_model(program, parameters, "uv", delays, folder)
-    ov_simulated = check_model(program, parameters, "ov", ov_delays, folder)
+    simulated = check_model(program, both, channel, delays, folder)
     error = 100 * abs(simulated[CHECK_OVERDRIVE] - delays[CHECK_OVERDRIVE]) / delays[CHECK_OVERDRIVE]
-    ov_error = 100 * abs(ov_simulated[CHECK_OVERDRIVE] - ov_delays[CHECK_OVERDRIVE]) / ov_delays[CHECK_OVERDRIVE]
 
-    print(f"vth_center_v = {center:.6f}")
-    print(f"vth_code0_v = {falling[0]:.6f}")
-    print(f"vth_code16_v = {falling[16]:.6f}")
-    print(f"vth_code31_v = {falling[31]:.6f}")
-    print(f"vth_rise_code16_v = {rising:.6f}")
-    print(f"trim_step_mv = {step * 1e3:.5f}")
-    print(f"trim_bow_uv = {bow * 1e6:.4f}")
-    print(f"hysteresis_mv = {hysteresis * 1e3:.4f}")
-    print(f"delay_fixed_ns = {fixed:.5f}")
-    print(f"delay_charge_vns = {charge:.6g}")
-    print(f"delay_knee_mv = {knee * 1e3:.5f}")
+    print(f"{prefix}vth_center_v = {center:.6f}")
+    for name, value in found.items():
+        print(f"{prefix}{name} = {value:.6f}")
+    print(f"{prefix}trim_step_mv = {step * 1e3:.5f}")
+    print(f"{prefix}trim_bow_uv = {bow * 1e6:.4f}")
+    print(f"{prefix}hysteresis_mv = {hysteresis * 1e3:.4f}")
+    print(f"{prefix}delay_fixed_ns = {fixed:.5f}")
+    print(f"{prefix}delay_charge_vns = {charge:.6g}")
+    print(f"{prefix}delay_knee_mv = {knee * 1e3:.5f}")
     for overdrive in delays:
-        print(f"delay_{overdrive * 1e3:g}mv_ns = {delays[overdrive]:.4f}")
-    print(f"model_delay_10mv_ns = {simulated[CHECK_OVERDRIVE]:.4f}")
-    print(f"law_delay_10mv_ns = {model_delay(CHECK_OVERDRIVE, fixed, charge, knee):.4f}")
-    print(f"delay_error_pct = {error:.3f}")
-
-    print(f"ov_vth_center_v = {ov_center:.6f}")
-    print(f"ov_vth_code0_v = {ov_rising[0]:.6f}")
-    print(f"ov_vth_code16_v = {ov_rising[16]:.6f}")
-    print(f"ov_vth_code31_v = {ov_rising[31]:.6f}")
-    print(f"ov_vth_fall_code16_v = {ov_falling:.6f}")
-    print(f"ov_trim_step_mv = {ov_step * 1e3:.5f}")
-    print(f"ov_trim_bow_uv = {ov_bow * 1e6:.4f}")
-    print(f"ov_hysteresis_mv = {ov_hysteresis * 1e3:.4f}")
-    print(f"ov_delay_fixed_ns = {ov_fixed:.5f}")
-    print(f"ov_delay_charge_vns = {ov_charge:.6g}")
-    print(f"ov_delay_knee_mv = {ov_knee * 1e3:.5f}")
-    for overdrive in ov_delays:
-        print(f"ov_delay_{overdrive * 1e3:g}mv_ns = {ov_delays[overdrive]:.4f}")
-    print(f"ov_model_delay_10mv_ns = {ov_simulated[CHECK_OVERDRIVE]:.4f}")
-    print(f"ov_law_delay_10mv_ns = {model_delay(CHECK_OVERDRIVE, ov_fixed, ov_charge, ov_knee):.4f}")
-    print(f"ov_delay_error_pct = {ov_error:.3f}")
+        print(f"{prefix}delay_{overdrive * 1e3:g}mv_ns = {delays[overdrive]:.4f}")
+    print(f"{prefix}model_delay_10mv_ns = {simulated[CHECK_OVERDRIVE]:.4f}")
+    print(f"{prefix}law_delay_10mv_ns = {model_delay(CHECK_OVERDRIVE, fixed, charge, knee):.4f}")
+    print(f"{prefix}delay_error_pct = {error:.3f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) != 2 or sys.argv[1] not in ("uv", "ov"):
+            raise BenchError("usage: model.py uv|ov")
+        main(sys.argv[1])
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

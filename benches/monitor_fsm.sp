@@ -55,7 +55,7 @@ rrange_error_ov range_error_ov 0 1meg
 * RUN
 * Each check reads a logic level as 1 above half the supply.
 .control
-tran 5n 42.2u
+tran 20n 42.2u
 let half = v(vdd)[0]/2
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/v(vdd)
 let ov_code = (16*v(trim_ov4) + 8*v(trim_ov3) + 4*v(trim_ov2) + 2*v(trim_ov1) + v(trim_ov0))/v(vdd)

@@ -37,8 +37,8 @@ if trip_ok gt 0
   let delay_high = trip_v + 0.010
   let delay_start = trip_v - 0.050
   let delay_middle = (delay_start + delay_high)/2
-  alter vrail pwl = [ 0 $&delay_start 200n $&delay_start 201n $&delay_high 1.2u $&delay_high ]
-  tran 0.1n 1.2u 0 0.25n
+  alter vrail pwl = [ 0 $&delay_start 50n $&delay_start 51n $&delay_high 0.3u $&delay_high ]
+  tran 0.1n 0.3u 0 0.25n
   let delay_half = v(vdd)[0]/2
   meas tran delay_s trig v(rail) val=$&delay_middle rise=1 targ v(ov) val=$&delay_half rise=1
   let tpd_ns = delay_s*1e9
@@ -46,8 +46,8 @@ if trip_ok gt 0
   destroy all
 
   let delay_middle = (0.85 + delay_high)/2
-  alter vrail pwl = [ 0 0.85 200n 0.85 201n $&delay_high 1.2u $&delay_high ]
-  tran 0.1n 1.2u 0 0.25n
+  alter vrail pwl = [ 0 0.85 50n 0.85 51n $&delay_high 0.3u $&delay_high ]
+  tran 0.1n 0.3u 0 0.25n
   let delay_half = v(vdd)[0]/2
   meas tran delay_low_s trig v(rail) val=$&delay_middle rise=1 targ v(ov) val=$&delay_half rise=1
   let tpd_low_ns = delay_low_s*1e9

@@ -23,11 +23,12 @@ let trip_limit = 14
 let hys_rise = trip_v
 let hys_ok = trip_ok
 let trip_edge = 1
-let trip_lo = trim_ov_nominal - 0.05
-let trip_hi = trim_ov_nominal + 0.05
+let trip_lo = hys_rise - 0.0234
+let trip_hi = hys_rise + 0.0022
 .endc
 
 * FALLING TRIP
+* From 23.4 mV below the rising trip to 2.2 mV above it, as in the undervoltage bench.
 .include trip_search.spice
 .control
 if hys_ok gt 0

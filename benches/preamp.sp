@@ -1,5 +1,9 @@
 preamp and bias mirror, gain, pole, step delays and wake-up
 
+* CONVERGENCE
+* As in the fixture: the bias cell's overvoltage branch floats while it is off.
+.option rshunt=1e12
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vpreamp vdd_preamp 0 {vdd}

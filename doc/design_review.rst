@@ -386,8 +386,13 @@ the plan of the overvoltage window, which ran the window's first schematics in n
        rows alone would take about 2,500 s against 1,800 s.
      - high
      - The trip and trim searches step at most 100 ns (the hysteresis bench at tt read the same trips
-       as with 20 ns), and the enable and trim-change benches 2 ns. CI no longer times every bench, and the
-       drawn blocks are signed off beside the monitor.
+       as with 20 ns), the rising trip of a hysteresis is searched over 25.6 mV beside the falling
+       one, the delay benches stop 250 ns after the edge, the enable benches start from an operating
+       point taken with the enable low, and the whole-circuit bench steps at most 20 ns. The model bench
+       runs as one bench for each channel, so a planted fault in one channel reruns only its half. The
+       operating points carry 1 TOhm from every node to ground, because the off channel's stacks
+       float. The overvoltage sweeps at the bias ends, the end codes' delay and the fast cold
+       crossing run outside CI (``make window-sweeps``), and CI no longer times every bench.
      - CI time of the landing run
    * - R38
      - With the overvoltage bias mended, the window's worst state drew 112.9 uA at 10 uA of bias and

@@ -244,5 +244,12 @@ def ov_delay_of_the_deck_fails_short_of_the_trip_and_when_ov_starts_high():
 def model_bench_refuses_a_delay_that_ignores_the_overdrive():
     # The stand-in's flag follows a plain RC, so its delay differs with the overdrive only by where the
     # 1 ns edge crosses the trip, and no t0 + k/(v_od + v_knee) passes through it.
+    for channel in ("uv", "ov"):
+        code, output = run_tests.command_bench(["benches/model.py", channel], run_tests.stand_in())
+        assert code != 0 and "t0 + k/(v_od + v_knee)" in output, output
+
+
+@test
+def model_bench_refuses_a_missing_channel():
     code, output = run_tests.command_bench(["benches/model.py"], run_tests.stand_in())
-    assert code != 0 and "t0 + k/(v_od + v_knee)" in output, output
+    assert code != 0 and "usage" in output, output

@@ -1,40 +1,50 @@
 # elv-rail-monitor
 
-A fast undervoltage monitor for a 1.0 V buck rail, built as a trimmed hard macro on SKY130. It raises
-`uv` when the rail falls through 0.950 V, and a production trim of 5 bits holds that falling trip within
-1 % from 1.62 to 1.98 V and -40 to 125 C. A res_high_po divider with a transmission-gate trim tree feeds
-a limited-swing PMOS preamp, whose gain lets a decision stage with hysteresis switch quickly on a few
-millivolts at the rail. The reference (0.6 V) and the bias current (9 to 11 uA) come from outside. A
-successive-approximation FSM in SystemVerilog finds the trim code with the rail held at 0.950 V.
+A fast window monitor for a 1.0 V buck rail, built as a trimmed hard macro on SKY130. It raises `uv`
+when the rail falls through 0.950 V and `ov` when it rises through 1.050 V, and a production trim of
+5 bits for each channel holds the falling trip within 1 % and the rising trip within 1 % from 1.62 to
+1.98 V and -40 to 125 C. One res_high_po string feeds both channels, each through its own fine string
+and transmission-gate trim tree. Each channel has a limited-swing PMOS preamp, whose gain lets a
+decision stage with hysteresis switch quickly on a few millivolts at the rail, and an output buffer.
+The overvoltage channel's preamp has its inputs swapped, so the same decision stage flags a high rail.
+The reference (0.6 V) and the bias current (9 to 11 uA) come from outside and serve both channels. A
+successive-approximation FSM in SystemVerilog finds both trim codes, with the rail held at 0.950 V and
+then at 1.050 V.
 
-The preamp, the decision stage and the buffer are drawn in Magic, and every row of the monitor runs on
-their extracted netlists. The divider and the bias are schematics. A real-number model in
-SystemVerilog is fitted at each corner from transistor runs, and the FSM's testbenches run around it. The
-FSM goes through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is `doc/datasheet.md`.
+The preamp, the decision stage and the buffer are drawn in Magic, placed once in each channel, and
+every row runs on their extracted netlists. The divider and the bias are schematics. A real-number
+model in SystemVerilog carries both channels, is fitted at each corner from transistor runs, and the
+FSM's testbenches run around it. The FSM goes through the stock OpenROAD flow on sky130_fd_sc_hd. The
+datasheet is `doc/datasheet.md`.
 
 ```
-          ┌──────────────┐ tap  ┌────────┐ outp ┌───────────┐ cmp ┌────────┐
- rail ───►│ divider      │─────►│ preamp │◄────►│ decision  │────►│ buffer │──► uv
-          │ res_high_po  │      │        │ outn │ pair,     │     └────────┘
-          │ 5-bit tree,  │ vref►│        │◄────►│ clamp,    │◄── preset
-          │ switched tap │      └───▲────┘      │ mirrors,  │
-          │ capacitors   │          │           │ wake-up   │
-          └──────▲───────┘          │ pbias,    └─────▲─────┘
-                 │ trim[4:0]        │ nbias           │ pbias, en
-                 │              ┌───┴─────────────────┴┐
-                 │              │ bias mirror          │◄── ibias (9 to 11 uA), en
-                 │              └──────────────────────┘
-          trim FSM (RTL): clk rst_n start uv ──► trim[4:0] preset done range_error
+          ┌──────────────┐ tap    ┌────────┐ outp ┌───────────┐ cmp ┌────────┐
+ rail ───►│ divider      │───────►│ preamp │─────►│ decision  │────►│ buffer │──► uv
+          │ res_high_po  │   vref►│        │─────►│ hysteresis│  vdd►│ en     │
+          │ string,      │        └───▲────┘ outn │ preset    │◄─ preset, en
+          │ two fine     │            │ pbias     └─────▲─────┘
+          │ strings and  │            │ nbias           │ pbias
+          │ 5-bit trees, │ tap_ov ┌───┴────┐     ┌──────┴────┐     ┌────────┐
+          │ switched tap │───────►│ preamp │────►│ decision  │────►│ buffer │──► ov
+          │ capacitors   │   vref►│ (inn)  │────►│           │     │ en     │
+          └──▲────────▲──┘        └───▲────┘     └─────▲─────┘     └───▲────┘
+     trim[4:0]  trim_ov[4:0]          │ pbias_ovp      │ pbias_ovd,    │ ov_on
+                              ┌───────┴────────────────┴───────────────┴┐   preset_ov, ov_on
+                              │ bias mirror                             │◄── ibias (9 to 11 uA), en, en_ov
+                              └─────────────────────────────────────────┘
+ trim FSM (RTL): clk rst_n start start_ov uv ov ──► trim[4:0] trim_ov[4:0] preset preset_ov done
+                                                     range_error range_error_ov
 ```
 
 The decision stage steers a small current back onto the preamp output that holds its state, which
 sets the hysteresis. A clamp keeps its slow node near the balance while the rail is good, and a second
-mirror compares it with the balance, so a decision starts close to its end. Capacitors on the
-divider's tap, three of them switched by the upper trim bits, carry a fast rail step to the tap at the
-string's ratio at every code. After `en` rises a blanking holds `uv` at 1 for 0.35 to 0.57 us while the
-preamp settles, and then the rising trip is in force, so a rail inside the hysteresis band stays
-flagged until it rises past the rising trip. `uv` is valid 0.75 us after `en` (bench `enable`,
-extracted, sign-off run below).
+mirror compares it with the balance, so a decision starts close to its end. Capacitors on each tap,
+three of them switched by the upper trim bits, carry a fast rail step to the tap at the string's ratio
+at every code. After `en` rises a blanking holds `uv` at 1 while the preamp settles, and then the
+rising trip is in force, so a rail inside the hysteresis band stays flagged until it rises past the
+rising trip. `uv` is valid 0.75 us after `en`. The overvoltage channel has its own enable `en_ov`:
+with it low its currents are off, `ov` is 0, and the undervoltage monitor is as it is alone. After
+`en_ov` rises `ov` reads 1 until its own blanking ends and is valid 1 us after `en_ov`.
 
 ## Results
 
@@ -140,14 +150,23 @@ matplotlib, which comes from PyPI and is used for plots only.
 
 | Port | Direction | Function |
 |---|---|---|
-| rail | analog in | monitored rail, 20.3 uA into the divider at tt (bench divider_tap, sign-off run, divider schematic) |
+| rail | analog in | monitored rail, RAIL_UA uA into the divider at tt (bench divider_tap, sign-off run, divider schematic) |
 | vref | analog in | 0.6 V reference |
 | ibias | bias | 10 uA (9 to 11 uA) drawn out of the pin by an external sink |
-| en | digital in | 1 enables, 0 turns the currents off and forces `uv` to 1. It must stay low until the supply is within 1.62 to 1.98 V. `uv` is valid 0.75 us after it rises, and the rising trip is in force from then on |
-| trim0 to trim4 | digital in | trim code, higher codes give a lower falling trip. It may change on an enabled monitor |
-| preset | digital in | 1 holds the decision stage in the rail-good state, except through the wake-up blanking |
-| uv | digital out | 1 when the rail is below the trip |
+| en | digital in | 1 enables, 0 turns the currents off, forces `uv` to 1 and `ov` to 0. It must stay low until the supply is within 1.62 to 1.98 V. `uv` is valid 0.75 us after it rises, and the rising trip is in force from then on |
+| en_ov | digital in | 1 enables the overvoltage channel while `en` is 1; 0 turns its currents off and forces `ov` to 0. `ov` is valid 1 us after it rises |
+| trim0 to trim4 | digital in | undervoltage trim code, higher codes give a lower falling trip. It may change on an enabled monitor |
+| trim_ov0 to trim_ov4 | digital in | overvoltage trim code, higher codes give a lower rising trip |
+| preset, preset_ov | digital in | 1 holds that channel's decision stage in its rail-good state, except through its wake-up blanking |
+| uv | digital out | 1 when the rail is below the falling trip |
+| ov | digital out | 1 when the rail is above the rising trip |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The trim FSM's ports are `clk`, `rst_n`, `start`, `start_ov`, `uv` and `ov` in, and `trim[4:0]`,
+`trim_ov[4:0]`, `preset`, `preset_ov`, `done`, `range_error` and `range_error_ov` out. `start` runs
+the undervoltage search with the rail held at 0.950 V, `start_ov` the overvoltage one at 1.050 V; a
+start that arrives during the other search waits for it, and `done` rises when none is pending. The
+datasheet gives the sequence.
 
 ## Set-up
 

@@ -15,25 +15,38 @@ production with the rail held at 0.950 V.
 | rail | analog in | rail | monitored rail, with the divider's current (see Supply current) |
 | vref | analog in | vdd | 0.6 V reference |
 | ibias | bias | vdd | 10 uA (9 to 11 uA) drawn out of the pin by an external sink, which sets the PMOS reference |
-| en | digital in | vdd | 1 enables, 0 turns the currents off and forces `uv` to 1 (see Enable and wake-up) |
-| trim0 to trim4 | digital in | vdd | trim code, a higher code gives a lower falling trip; it may change on an enabled monitor |
-| preset | digital in | vdd | 1 holds the decision stage in the rail-good state, except through the wake-up blanking |
-| uv | digital out | vdd | 1 when the rail is below the trip |
+| en | digital in | vdd | 1 enables, 0 turns every current off, forces `uv` to 1 and `ov` to 0 (see Enable and wake-up) |
+| en_ov | digital in | vdd | 1 enables the overvoltage channel while `en` is 1, 0 turns its currents off and forces `ov` to 0 |
+| trim0 to trim4 | digital in | vdd | undervoltage trim code, a higher code gives a lower falling trip; it may change on an enabled monitor |
+| trim_ov0 to trim_ov4 | digital in | vdd | overvoltage trim code, a higher code gives a lower rising trip |
+| preset | digital in | vdd | 1 holds the undervoltage decision stage in the rail-good state, except through the wake-up blanking |
+| preset_ov | digital in | vdd | 1 holds the overvoltage decision stage in the not-over state, except through its wake-up blanking |
+| uv | digital out | vdd | 1 when the rail is below the falling trip, and once below it until it rises past the rising trip |
+| ov | digital out | vdd | 1 when the rail is above the rising trip, and once above it until it falls past the falling trip |
 | vdd, vss | supply | | 1.62 to 1.98 V |
 
-The trim FSM (`rtl/uvmon_trim.sv`) is a separate standard-cell block that drives `trim0` to `trim4` and
-`preset`.
+The trim FSM (`rtl/uvmon_trim.sv`) is a separate standard-cell block that drives both trim codes and
+both presets.
 
 | FSM port | Direction | Function |
 |---|---|---|
 | clk | in | 10 MHz |
 | rst_n | in | asynchronous reset, low active |
-| start | in | a rising edge starts a search; two flops synchronise it |
-| uv | in | the monitor's output; two flops synchronise it |
-| trim[4:0] | out | code under test during a search, result after it, 16 after reset |
-| preset | out | high through the wake-up wait and before each trial, low outside a search |
-| done | out | high once a search has ended, until the next search starts |
-| range_error | out | high when the search ended on code 31, or on code 0 with the rail above its trip |
+| start | in | a rising edge starts the undervoltage search, with the rail held at 0.950 V; two flops synchronise it |
+| start_ov | in | a rising edge starts the overvoltage search, with the rail held at 1.050 V; two flops synchronise it |
+| uv, ov | in | the monitor's outputs; two flops synchronise each |
+| trim[4:0] | out | undervoltage code under test during its search, result after it, 16 after reset |
+| trim_ov[4:0] | out | overvoltage code under test during its search, result after it, 16 after reset |
+| preset, preset_ov | out | high through the wake-up wait and before each trial of that channel's search, low outside it |
+| done | out | high once a search has ended with none pending, until the next search starts |
+| range_error | out | high when the undervoltage search ended on code 31, or on code 0 with the rail above its trip |
+| range_error_ov | out | high when the overvoltage search ended on code 0, or on code 31 with the rail below its trip |
+
+A start of the other channel during a search, or on the same edge, is kept, and that search runs as
+soon as the running one ends, so `done` rises only once both codes are found. Starts on the same edge
+run the undervoltage search first. A second start of the channel already searching is ignored. The
+rail must be at the level of the search that runs: `preset_ov` rising marks the start of the
+overvoltage search, and its wake-up wait of 32 cycles leaves 3.2 us for the rail to move to 1.050 V.
 
 ## Operating conditions
 
@@ -43,9 +56,10 @@ The trim FSM (`rtl/uvmon_trim.sv`) is a separate standard-cell block that drives
 | Temperature | -40 | 27 | 125 | C |
 | Reference vref | | 0.6 | | V |
 | Bias current ibias | 9 | 10 | 11 | uA |
-| Load on uv | | 10 fF and one standard-cell input | | |
+| Load on uv and on ov | | 10 fF and one standard-cell input each | | |
 | Trim clock | | 10 | | MHz |
 | Time from `en` rising to a valid `uv` | | | 0.75 | us |
+| Time from `en_ov` rising to a valid `ov`, `en` high | | | 1 | us |
 
 `en` must stay low until the supply is within its range.
 

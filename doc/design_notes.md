@@ -370,9 +370,19 @@ the way, each with its fix (the window's schematics at the corners, `signoff sim
   the undervoltage one, 706 ns at ff_hot. `ov` is promised valid 1 us after `en_ov`, and the trim
   FSM's wake-up wait of 3.2 us covers it.
 - **CPU time.** The window's netlist runs 2.3 to 2.4 times slower than the monitor's alone, whether
-  the channel is on or off, because every bench carries both channels. The trip and trim searches
-  now step at most 100 ns and the enable and trim-change benches 2 ns, which brought a hysteresis run
-  at tt from 29.6 to 17.0 s with the same trips.
+  the channel is on or off, because every bench carries both channels. The first CI run of the window
+  took 2,700 s, 1,708 s of them in the spec check and 776 s in the planted faults. The trip and trim
+  searches now step at most 100 ns (a hysteresis run at tt went from 29.6 to 17.0 s with the same
+  trips), the rising trip of a hysteresis is searched over 25.6 mV beside the falling one, two trials
+  fewer, the delay benches stop 250 ns after the edge, the enable benches start from an operating
+  point taken with the enable low, and the whole-circuit bench steps at most 20 ns. The model bench
+  runs once for each channel, so the planted bleed fault reruns only the undervoltage half. The
+  overvoltage sweeps over the bias ends, the end codes' delay and the fast cold crossing are a make
+  target outside CI, `make window-sweeps`.
+- **Operating points.** With the overvoltage channel off, the stacks of its decision stage sit between
+  devices that are all off. At ss and ff with 1.98 V and 125 C, 23 runs of that CI run needed true gmin
+  stepping for their operating point, and the threshold bench stopped on the warning. The benches now
+  set 1 TOhm from every node to ground, which defines those nodes and loads none by more than 2 pA.
 
 ## Open points
 
