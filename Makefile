@@ -46,7 +46,7 @@ layout-images: $(DRAWN:%=doc/%_layout.png)
 
 # TESTS OF THE BENCHES' MEASUREMENTS
 test: fsm
-	$(PYTHON) tests/run_tests.py
+	TEST_JOBS=$(JOBS) $(PYTHON) tests/run_tests.py
 
 # MAIN JOB: WHOLE CIRCUIT AT THE TYPICAL CORNER
 monitor: fsm layout

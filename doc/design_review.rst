@@ -361,7 +361,7 @@ the plan of the overvoltage window, which ran the window's first schematics in n
        are 2.6 mV and the range moves down by about two codes.
      - rows ``ov_range_high``, ``ov_range_low``, ``ov_divider_step``
    * - R35
-     - The hysteresis is fixed at the tap and the overvoltage tap's ratio (0.55 to 0.59) is lower than
+     - The hysteresis is fixed at the tap and the overvoltage tap's ratio (0.554 to 0.598) is lower than
        the undervoltage one, so the same decision stage gives about 9 % more at the rail. Code 0 read
        21.1 mV at ss_hot, and the end codes were not among the planned runs.
      - low

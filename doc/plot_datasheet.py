@@ -2,11 +2,12 @@
 """Datasheet plots: delay against overdrive from the model bench's runs, and the mismatch run's spread.
 
     plot_datasheet.py delay RUN_FOLDER doc/delay_overdrive.png
+    plot_datasheet.py ov_delay RUN_FOLDER doc/ov_delay_overdrive.png
     plot_datasheet.py mismatch RUN_FOLDER doc/mismatch_tt.png
     plot_datasheet.py summary RUN_FOLDER
 
-RUN_FOLDER is the out folder of signoff sim or signoff run, whose spec/model/CORNER/command.log
-(or spec/BENCH/tt_sample_N/command.log) hold what the benches printed.
+RUN_FOLDER is the out folder of signoff sim or signoff run, whose spec/model/CORNER/command.log and
+spec/model_ov/CORNER/command.log (or spec/BENCH/tt_sample_N/command.log) hold what the benches printed.
 """
 
 import re
@@ -35,14 +36,14 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def delay_plot(folder, target):
+def delay_plot(folder, target, bench="model", prefix=""):
     plot = pyplot()
     figure, axes = plot.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        log = Path(folder) / "spec" / "model" / corner / "command.log"
+        log = Path(folder) / "spec" / bench / corner / "command.log"
         if not log.is_file():
             raise SystemExit(f"{log} is missing")
-        values = printed(log)
+        values = {name[len(prefix):]: value for name, value in printed(log).items() if name.startswith(prefix)}
         points = [(5, values["delay_5mv_ns"]), (10, values["delay_10mv_ns"]), (20, values["delay_20mv_ns"]),
                   (50, values["delay_50mv_ns"])]
         law = [(step / 2, model_delay(step / 2000, values["delay_fixed_ns"], values["delay_charge_vns"],
@@ -122,5 +123,7 @@ if __name__ == "__main__":
         summary(sys.argv[2])
     elif len(sys.argv) == 4 and sys.argv[1] in ("delay", "mismatch"):
         (delay_plot if sys.argv[1] == "delay" else mismatch_plot)(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 4 and sys.argv[1] == "ov_delay":
+        delay_plot(sys.argv[2], sys.argv[3], "model_ov", "ov_")
     else:
         raise SystemExit(__doc__)

@@ -69,6 +69,26 @@ code 31 and at code 16. At code 31 they read 9.57 to 10.35 mV, against 9.96 mV w
 code 16 9.76 to 10.74 mV. Every sample holds 9 to 21 mV, the closest 0.57 mV above 9 mV. The first cut of
 the fast chain had read 8.82 and 8.90 mV in 2 of 10 samples at code 30 there (design review, R30).
 
+## Overvoltage hysteresis over mismatch at its ends
+
+`make ov-hysteresis-mismatch` on commit 76527cd ran the bench `ov_hysteresis` with 20 mismatch
+samples at the overvoltage channel's end codes at ff, -40 C, 1.98 V (ff_cold) and at ss_hot, where its
+hysteresis is narrowest and widest (extracted, outside CI). Both rows of `benches/crossings.toml` miss
+the 9 to 21 mV window in a few samples. They stand in `signoff/pending`.
+
+| Samples (mV) | Code 0 | Code 31 |
+|---|---|---|
+| ff_cold, least to greatest, mean, sigma | 9.34 to 12.94, 11.13, 0.83 | 8.73 to 12.32, 10.36, 0.79 |
+| ss_hot, least to greatest, mean, sigma | 17.34 to 21.88, 19.56, 0.98 | 16.52 to 20.52, 18.36, 0.89 |
+
+The same run read the channel without mismatch at ff_cold: 10.73 mV at code 16, 11.13 and 10.33 mV
+at codes 0 and 31, and rising trips of 1.0887 V at code 0 and 1.0073 V at code 31. The undervoltage
+channel's hysteresis spreads with a sigma of about 0.3 mV (200 samples at tt on the monitor before the
+window), because its preamp and decision stage share one bias line. The overvoltage channel's two
+lines (design review, R35) each hang on one PMOS unit fed by one NMOS copy, and the ratio of their
+currents sets its hysteresis. Larger devices for those two lines were tried and are in the design
+notes. The overvoltage benches were not run at the six crossings of the table above.
+
 ## Failures and what holds them
 
 - **Divider settling at ss_hot with low passives.** The first run read a tap time constant of 25.6 ns

@@ -359,7 +359,7 @@ the way, each with its fix (the window's schematics at the corners, `signoff sim
   now has 4 untapped units below and 2 above, 2.6 mV a code, which reads 1.0079 to 1.0116 V at code 31
   and 1.0891 to 1.0932 V at code 0.
 - **Hysteresis 9 % wide.** The hysteresis is fixed at the tap, and the overvoltage tap divides the rail
-  by 0.55 to 0.59 against 0.60 to 0.66. At code 0, ss_hot read 21.1 mV. Referred to the tap the
+  by 0.554 to 0.598 against 0.601 to 0.654. At code 0, ss_hot read 21.1 mV. Referred to the tap the
   hysteresis is 2 Ih/gm of the preamp pair, so the channel's decision stage now runs on a diode of its
   own, 7.5 % below the preamp's density, and the same case reads 19.5 mV. The decision stage is one drawn
   cell for both channels, so its own stack could not be changed for one of them.
@@ -379,12 +379,27 @@ the way, each with its fix (the window's schematics at the corners, `signoff sim
   runs once for each channel, so the planted bleed fault reruns only the undervoltage half. The
   overvoltage sweeps over the bias ends, the end codes' delay and the fast cold crossing are a make
   target outside CI, `make window-sweeps`.
+- **Hysteresis over mismatch.** The channel's decision stage and preamp hang on two bias lines, each a
+  PMOS unit fed by an NMOS copy w = 4 um, L = 1 um, so the ratio of their currents, which sets the
+  hysteresis, carries four devices' mismatch. 20 samples at the end codes read 8.73 to 12.32 mV at
+  ff, -40 C, 1.98 V (code 31) and 17.34 to 21.88 mV at ss_hot (code 0), a sigma of 0.8 to 1.0 mV
+  against about 0.3 mV for the undervoltage channel (`make ov-hysteresis-mismatch` on commit
+  76527cd). Larger devices were tried on the schematic at the four corners, with NMOS copies and
+  diode w = 16 um, L = 4 um: diodes of three columns of three units in series sat 13 to 18 mV above
+  `pbias`, two columns of three 11 to 23 mV below it (123 uA for the window at tt), and one PMOS
+  w = 20 um, L = 3 um 29 to 44 mV below it (142 uA). None kept the channel's currents at the units'
+  density within the window's supply current, so all three were undone and the row stands in
+  `signoff/pending`. A matched pair of lines (both diodes from one array of units, with the 7.5 % cut
+  as a unit count) is the next lever.
 - **Operating points.** With the overvoltage channel off, the stacks of its decision stage sit between
   devices that are all off. At ss and ff with 1.98 V and 125 C, 23 runs of that CI run needed true gmin
   stepping for their operating point, and the threshold bench stopped on the warning. The benches now
   set 1 TOhm from every node to ground, which defines those nodes and loads none by more than 2 pA.
 
 ## Open points
+
+- The overvoltage hysteresis misses 9 to 21 mV over mismatch at its end codes at the extreme corners
+  (above, and `signoff/pending`). The channel's rows at the four corners are met.
 
 - The 20 trimmed mismatch samples of row `mismatch` lie within 0.9502 to 0.9526 V at tt (sign-off run
   of commit deade2e). Over 200 samples (`make mismatch` on the
