@@ -2,9 +2,9 @@
 
 A fast window monitor for a 1.0 V buck rail, built as a trimmed hard macro on SKY130. It raises `uv`
 when the rail falls through 0.950 V and `ov` when it rises through 1.050 V, and a production trim of
-5 bits for each channel holds the falling trip within 1 % and the rising trip within 1 % from 1.62 to
-1.98 V and -40 to 125 C. One res_high_po string feeds both channels, each through its own fine string
-and transmission-gate trim tree. Each channel has a limited-swing PMOS preamp, whose gain lets a
+5 bits for each channel holds each trip within 1 % from 1.62 to 1.98 V and -40 to 125 C. One
+res_high_po string feeds both channels, each through its own fine string and transmission-gate trim
+tree. Each channel has a limited-swing PMOS preamp, whose gain lets a
 decision stage with hysteresis switch quickly on a few millivolts at the rail, and an output buffer.
 The overvoltage channel's preamp has its inputs swapped, so the same decision stage flags a high rail.
 The reference (0.6 V) and the bias current (9 to 11 uA) come from outside and serve both channels. A

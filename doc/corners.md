@@ -27,9 +27,9 @@ crossing at ss and 125 C takes high passives here.
 
 ## Results
 
-Figures of the run of `make crossings` on commit deade2e. Each row's own `at` values (supply,
-temperature, bias current and trim code) run at every crossing as well, and the least or greatest of
-them is given where it is the worst.
+Figures of the run of `make crossings` on commit deade2e, the monitor before the window, which was not
+repeated on the window. Each row's own `at` values (supply, temperature, bias current and trim code)
+run at every crossing as well, and the least or greatest of them is given where it is the worst.
 
 | Figure (row, limit) | ss_cold_high_vdd | ff_hot_low_vdd | ff_cold | ss_cold_low_rc | ss_hot_high_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|---|

@@ -107,9 +107,9 @@ construction as the undervoltage one (this state was not run on its own). `ov` i
 | `ov` with `en_ov` low and the rail at 1.10 V (share of vdd) | 0.0000 | 0.0000 | 0.0000 | 0.0002 |
 | Lowest `ov` from 20 ns after it rose behind `en_ov`, rail at 1.10 V (share of vdd) | 1.000 | 0.999 | 1.000 | 1.000 |
 
-Bench `ov_enable`, extracted, sign-off run. The wake-up at 9 and 11 uA is under Overvoltage channel at the bias ends.
-The channel's decision stage runs 7.5 % below its preamp's current density (see Hysteresis), so its
-blanking lasts longer than the undervoltage one.
+Bench `ov_enable`, extracted, sign-off run. The wake-up at 9 and 11 uA is under Overvoltage channel
+at the bias ends. The channel's decision stage, whose timer sets the blanking, runs on less current
+than the undervoltage one (see Delay against overdrive), and its blanking lasts longer.
 
 ## Results
 
@@ -281,17 +281,17 @@ sign-off run's folder.
 | Model against transistors at 10 mV (%) | 2.2 | 2.1 | 1.3 | 1.2 | 1.6 | 1.9 | 1.9 | 1.2 |
 
 The delay row of the specification (40 ns at 10 mV) and its stretch target of 15 ns are met by both
-channels at every corner. The overvoltage channel is 1.1 to 2.2 ns slower. Its decision stage's bias
-diode sits 9 mV above `pbias` at tt, against 4 mV for its preamp's, so it runs on about an eighth less
-current than the undervoltage decision stage. The delay benches
-read 9.33, 8.30, 11.54 and 11.26 ns for `uv` and 10.54, 10.31, 13.16 and 12.01 ns for `ov` at 10 mV,
-a little apart from the model benches, because their trips are found to 0.2 mV where the model
-benches find them to 0.1 mV. A drop from a 1.10 V rail to 10 mV below the falling trip takes 10.51,
-8.91, 13.55 and 12.80 ns, and a rise from 0.85 V to 10 mV above the rising trip 10.69, 10.27, 14.62
-and 12.76 ns.
+channels at every corner. The overvoltage channel is 0.8 to 2.0 ns slower. Its decision stage's bias
+diode sits 9 mV above `pbias` at tt, against 4 mV for its preamp's, so it runs on less current than
+the undervoltage decision stage. The delay benches read 9.33, 8.30, 11.54 and 11.26 ns for `uv` and
+10.54, 10.31, 13.16 and 12.01 ns for `ov` at 10 mV, a little apart from the model benches, because
+their trips are found to 0.2 mV where the model benches find them to 0.1 mV. A drop from a 1.10 V rail
+to 10 mV below the falling trip takes 10.51, 8.91, 13.55 and 12.80 ns, and a rise from 0.85 V to 10 mV
+above the rising trip 10.69, 10.27, 14.62 and 12.76 ns.
 
-At the end codes, each from its own trip and with 9 uA of bias, the delay of `uv` stays within the
-stretch target, because the tap's capacitors follow the code (sign-off run, and sweep run for `ov`):
+At the end codes, each from its own trip and with 9 uA of bias, the delay of both channels stays
+within the stretch target, because the taps' capacitors follow the code (sign-off run, and sweep run
+for `ov`):
 
 | Delay with 9 uA of bias (ns) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -342,10 +342,10 @@ A negative first-edge error is a tap that moves too little at first, a negative 
 moved too far. With one fixed capacitive share the first edge was +1.2, -2.8 and -6.6 % at tt (design
 review, R29). A trim change on an enabled monitor moves no switched plate, so the tap moves by the
 code's own step: from code 15 to 16 and back with the rail 3 mV above code 15's trip, the tap steps
-1.65, 1.66, 1.64 and 1.64 mV at tt, ss_cold, ss_hot and ff_hot and `uv` stays at 0, and a rail falling in 1 ns from
-1.10 V to 2 mV above code 8's trip is not flagged at any corner (bench `trim_change`, extracted,
-sign-off run). The overvoltage code was not changed on an enabled monitor in a bench of its own; its
-plates switch between the same rail and quiet node, in the same way.
+1.65, 1.66, 1.64 and 1.64 mV at tt, ss_cold, ss_hot and ff_hot and `uv` stays at 0, and a rail falling
+in 1 ns from 1.10 V to 2 mV above code 8's trip is not flagged at any corner (bench `trim_change`,
+extracted, sign-off run). The overvoltage code was not changed on an enabled monitor in a bench of its
+own; its plates switch between the same rail and quiet node, in the same way.
 
 ### Bias current
 
