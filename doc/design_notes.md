@@ -378,7 +378,9 @@ the way, each with its fix (the window's schematics at the corners, `signoff sim
   point taken with the enable low, and the whole-circuit bench steps at most 20 ns. The model bench
   runs once for each channel, so the planted bleed fault reruns only the undervoltage half. The
   overvoltage sweeps over the bias ends, the end codes' delay and the fast cold crossing are a make
-  target outside CI, `make window-sweeps`.
+  target outside CI, `make window-sweeps`. The tests of the measurements run on every core. Running `make -j 4 check` to
+  overlap the tests with the layouts passed its jobs to the flow bench's own make through MAKEFLAGS,
+  which then built the floorplan out of order and failed, so CI runs `make check` alone.
 - **Hysteresis over mismatch.** The channel's decision stage and preamp hang on two bias lines, each a
   PMOS unit fed by an NMOS copy w = 4 um, L = 1 um, so the ratio of their currents, which sets the
   hysteresis, carries four devices' mismatch. 20 samples at the end codes read 8.73 to 12.32 mV at
