@@ -52,7 +52,8 @@ Each row of both channels at the four locked corners, with the preamp, the decis
 buffer extracted and the divider and the bias as schematics. The figures come from CI's run of
 `signoff run signoff/uvmon.toml` on a clean clone of commit 76527cd, which ended SIGNOFF PASS with
 70 of 70 items and 5 of 5 planted faults caught, in 29 min 29 s for the whole of `.ci/run`. Each drawn
-block's own configuration ended SIGNOFF PASS in the same run.
+block's own configuration ended SIGNOFF PASS in the same run. CI's run on commit 3160426, whose circuits
+and benches are those of 76527cd, ended the same way in 26 min 15 s.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
