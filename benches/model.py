@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from fsm import read_parameters  # noqa: E402
 from model_fit import FIT_OVERDRIVES, fit_delay, fit_ov_trips, fit_trips, model_delay  # noqa: E402
 from run_deck import ROOT, BenchError, compile_icarus, environment, figures, render, run  # noqa: E402
 
@@ -117,20 +118,16 @@ def check_model(program, parameters, channel, delays, folder):
     return simulated
 
 
-def committed(corner):
+def committed(corner, folder=ROOT / "model"):
     """The seven fitted parameters of each channel from the committed file of the corner, or of tt."""
-    path = ROOT / "model" / f"uvmon_model_{corner}.params"
+    path = folder / f"uvmon_model_{corner}.params"
     if not path.is_file():
-        path = ROOT / "model" / "uvmon_model_tt.params"
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
+        path = folder / "uvmon_model_tt.params"
     try:
-        return (tuple(values[name] for name in CHANNEL_NAMES), tuple(values[f"ov_{name}"] for name in CHANNEL_NAMES))
-    except KeyError as missing:
-        raise BenchError(f"{path} lacks {missing}") from None
+        values = read_parameters(path.read_text())
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return (tuple(values[name] for name in CHANNEL_NAMES), tuple(values[f"ov_{name}"] for name in CHANNEL_NAMES))
 
 
 def fit_channel(channel, folder):

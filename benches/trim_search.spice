@@ -3,7 +3,7 @@
 * without the logic. The rail is held at trim_target. Each trial starts from an operating point
 * with preset held, releases it after trim_preset and reads uv trim_decide later, which is when
 * the FSM reads its synchroniser's output (16 of the 18 decision cycles at 10 MHz).
-* With the shell variable trim_ov set, it trims the overvoltage channel as the FSM does: the trial
+* With the shell variable trim_ov set (it stays set until unset), it trims the overvoltage channel as the FSM does: the trial
 * code runs inverted (k = 31 - code), preset_ov is pulsed and a bit is kept on ov, so the search ends
 * on the lowest code whose rising trip is at or below trim_target.
 * Set before: trim_target, trim_preset, trim_decide.

@@ -6,7 +6,7 @@
 * a step of 100 mV by a few mV at the tap and would flip the decision early.
 * Set before: trip_edge (1 falling, 0 rising), trip_lo, trip_hi, trip_offset, trip_settle,
 * trip_hold, trip_resolution, trip_limit (the largest number of trials), and the shell variable
-* trip_ov for a trip of ov instead of uv.
+* trip_ov for a trip of ov instead of uv, which stays set for later searches until unset.
 * Gives: trip_v and trip_trials, or an Error line and trip_ok = 0.
 * The maximum step is 100 ns, because the flip inside the hold sets its own steps. On the window's
 * netlist at tt the hysteresis bench read the same trips with 100 ns as with 20 ns, in 57 % of the time.

@@ -253,3 +253,17 @@ def model_bench_refuses_a_delay_that_ignores_the_overdrive():
 def model_bench_refuses_a_missing_channel():
     code, output = run_tests.command_bench(["benches/model.py"], run_tests.stand_in())
     assert code != 0 and "usage" in output, output
+
+
+@test
+def committed_parameters_refuse_a_garbled_and_a_short_file():
+    place = Path(tempfile.mkdtemp(prefix="uvmon_committed_"))
+    good = (ROOT / "model" / "uvmon_model_tt.params").read_text()
+    (place / "uvmon_model_tt.params").write_text(good)
+    uv_fit, ov_fit = model.committed("ff_cold", place)
+    near(uv_fit[0], model.read_parameters(good)["vth_center_v"], 1e-12)
+    near(ov_fit[0], model.read_parameters(good)["ov_vth_center_v"], 1e-12)
+    (place / "uvmon_model_tt.params").write_text(good.replace("ov_delay_knee_v", "ov_delay_knee_v abc\n#"))
+    fails(model.committed, "tt", place)
+    (place / "uvmon_model_tt.params").write_text("\n".join(good.splitlines()[:-3]) + "\n")
+    fails(model.committed, "tt", place)
