@@ -40,9 +40,9 @@ The decision stage steers a small current back onto the preamp output that holds
 sets the hysteresis. A clamp keeps its slow node near the balance while the rail is good, and a second
 mirror compares it with the balance, so a decision starts close to its end. Capacitors on each tap,
 three of them switched by the upper trim bits, carry a fast rail step to the tap at the string's ratio
-at every code. After `en` rises a blanking holds `uv` at 1 while the preamp settles, and then the
-rising trip is in force, so a rail inside the hysteresis band stays flagged until it rises past the
-rising trip. `uv` is valid 0.75 us after `en`. The overvoltage channel has its own enable `en_ov`:
+at every code. After `en` rises from a low of 100 ns or more, a blanking holds `uv` at 1 while the
+preamp settles, and then the rising trip is in force, so a rail inside the hysteresis band stays
+flagged until it rises past the rising trip. `uv` is valid 0.75 us after `en`. The overvoltage channel has its own enable `en_ov`:
 with it low its currents are off, `ov` is 0, and the undervoltage monitor is as it is alone. After
 `en_ov` rises `ov` reads 1 until its own blanking ends and is valid 1 us after `en_ov`.
 
@@ -180,10 +180,10 @@ which comes from PyPI and is used for plots only.
 
 | Port | Direction | Function |
 |---|---|---|
-| rail | analog in | monitored rail, RAIL_UA uA into the divider at tt (bench divider_tap, sign-off run, divider schematic) |
-| vref | analog in | 0.6 V reference |
+| rail | analog in | monitored rail, 20.3 uA into the divider at tt (bench divider_tap, sign-off run, divider schematic) |
+| vref | analog in | reference, 0.6 V from a source of 1 kOhm or less |
 | ibias | bias | 10 uA (9 to 11 uA) drawn out of the pin by an external sink |
-| en | digital in | 1 enables, 0 turns the currents off, forces `uv` to 1 and `ov` to 0. It must stay low until the supply is within 1.62 to 1.98 V. `uv` is valid 0.75 us after it rises, and the rising trip is in force from then on |
+| en | digital in | 1 enables, 0 turns the currents off, forces `uv` to 1 and `ov` to 0. It must stay low until the supply is within 1.62 to 1.98 V. `uv` is valid 0.75 us after it rises, and after a low of 100 ns or more the rising trip is in force from then on |
 | en_ov | digital in | 1 enables the overvoltage channel while `en` is 1; 0 turns its currents off and forces `ov` to 0. `ov` is valid 1 us after it rises |
 | trim0 to trim4 | digital in | undervoltage trim code, higher codes give a lower falling trip. It may change on an enabled monitor |
 | trim_ov0 to trim_ov4 | digital in | overvoltage trim code, higher codes give a lower rising trip |

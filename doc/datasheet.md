@@ -16,7 +16,7 @@ then at 1.050 V.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | rail | analog in | rail | monitored rail, with the divider's current (see Supply current) |
-| vref | analog in | vdd | 0.6 V reference |
+| vref | analog in | vdd | reference, 0.6 V from a source of 1 kOhm or less |
 | ibias | bias | vdd | 10 uA (9 to 11 uA) drawn out of the pin by an external sink, which sets the PMOS reference |
 | en | digital in | vdd | 1 enables, 0 turns every current off, forces `uv` to 1 and `ov` to 0 (see Enable and wake-up) |
 | en_ov | digital in | vdd | 1 enables the overvoltage channel while `en` is 1, 0 turns its currents off and forces `ov` to 0 |
@@ -57,7 +57,7 @@ overvoltage search, and its wake-up wait of 32 cycles leaves 3.2 us for the rail
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Reference vref | | 0.6 | | V |
+| Reference vref, 0.6 V from a source of 1 kOhm or less | | 0.6 | | V |
 | Bias current ibias | 9 | 10 | 11 | uA |
 | Load on uv and on ov | | 10 fF and one standard-cell input each | | |
 | Trim clock | | 10 | | MHz |
@@ -72,8 +72,9 @@ While `en` is low the currents are off, `uv` is 1 and `ov` is 0. When `en` rises
 the decision stage at rail-bad while the bias and the preamp settle, and steers the hysteresis current
 onto the rail-bad side. After the blanking the rising trip is therefore in force: `uv` falls once the
 rail is above the rising trip, and a rail inside the hysteresis band stays flagged until it rises past
-the rising trip. This is the state that the monitor had with `en` low, and it holds after a pulse of
-any length on `en`. `uv` is valid 0.75 us after `en` rises.
+the rising trip. This is the state that the monitor had with `en` low, and it holds after `en` has
+been low for 100 ns or more. A low glitch of a few nanoseconds on `en` can leave `uv` as it was. `uv`
+is valid 0.75 us after `en` rises.
 
 The blanking wins over `preset`. Preset has no pull-up of its own, so with `preset` held through the
 blanking, as the trim FSM holds it, `uv` reads 1 until the blanking ends and 0 after it.
