@@ -42,9 +42,10 @@ mirror compares it with the balance, so a decision starts close to its end. Capa
 three of them switched by the upper trim bits, carry a fast rail step to the tap at the string's ratio
 at every code. After `en` rises from a low of 100 ns or more, a blanking holds `uv` at 1 while the
 preamp settles, and then the rising trip is in force, so a rail inside the hysteresis band stays
-flagged until it rises past the rising trip. `uv` is valid 0.75 us after `en`. The overvoltage channel has its own enable `en_ov`:
-with it low its currents are off, `ov` is 0, and the undervoltage monitor is as it is alone. After
-`en_ov` rises `ov` reads 1 until its own blanking ends and is valid 1 us after `en_ov`.
+flagged until it rises past the rising trip. `uv` is valid 0.75 us after `en`. The overvoltage
+channel has its own enable `en_ov`: with it low its currents are off, `ov` is 0, and the
+undervoltage monitor is as it is alone. After `en_ov` rises `ov` reads 1 until its own blanking ends
+and is valid 1 us after `en_ov`.
 
 ## Results
 

@@ -57,7 +57,7 @@ overvoltage search, and its wake-up wait of 32 cycles leaves 3.2 us for the rail
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Reference vref, 0.6 V from a source of 1 kOhm or less | | 0.6 | | V |
+| Reference vref, from a source of 1 kOhm or less | | 0.6 | | V |
 | Bias current ibias | 9 | 10 | 11 | uA |
 | Load on uv and on ov | | 10 fF and one standard-cell input each | | |
 | Trim clock | | 10 | | MHz |
